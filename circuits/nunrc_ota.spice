@@ -1,5 +1,40 @@
-* nunrc_ota.spice  trial
-.subckt nunrc_ota a y VDDA VSSA
-XM1 y a VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XR1 VDDA y VSSA sky130_fd_pr__res_high_po_0p35 L=10
-.ends
+* ------------------------------------------------------------------------------
+* nunrc_ota.spice  folded-cascode op-amp without common-mode feedback
+* ------------------------------------------------------------------------------
+.subckt nunrc_ota INP INN OUTP OUTN VBN VBNC VBP VBPC PD PDB VDDA VSSA
+
+* Input pair and tail
+* The pair is wide and minimum length so that its VGS at ss, -40 C leaves the
+* tail about 0.18 V. The tail output conductance at that drain voltage sets Gmc.
+XMINP FOLDN INP TAIL VSSA sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ weak inversion, 3 mS at 125 uA
+XMINN FOLDP INN TAIL VSSA sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ matches XMINP
+XMTAIL TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ long L for low gds at 0.18 V
+
+* Folding sources
+XMFOLDP FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=160 L=1 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ 185 uA at 0.3 V drop
+XMFOLDN FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=160 L=1 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ matches XMFOLDP
+
+* Output cascodes
+XMCASPP OUTP VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ short L for the folding-node pole
+XMCASPN OUTN VBPC FOLDN VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMCASPP
+XMCASNP OUTP VBNC SINKP VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ 60 uA, small drain capacitance
+XMCASNN OUTN VBNC SINKN VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMCASNP
+
+* Output sinks
+XMSINKP SINKP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=165 L=1 nf=6 as=31.9 ad=23.92 ps=222.3 pd=166.7 $ 60 uA from the tail line, short L keeps VBN load low
+XMSINKN SINKN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=165 L=1 nf=6 as=31.9 ad=23.92 ps=222.3 pd=166.7 $ matches XMSINKP
+
+* Power-down clamps
+XMOFFBP VBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
+XMOFFBPC VBPC PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
+XMOFFBN VBN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
+XMOFFBNC VBNC PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
+
+* Wire estimates
+Cwoutp OUTP VSSA 20f $ wire estimate
+Cwoutn OUTN VSSA 20f $ wire estimate
+Cwfoldp FOLDP VSSA 10f $ wire estimate
+Cwfoldn FOLDN VSSA 10f $ wire estimate
+Cwtail TAIL VSSA 15f $ wire estimate
+
+.ends nunrc_ota

@@ -1,0 +1,93 @@
+opamp loop bench
+* ------------------------------------------------------------------------------
+* opamp_loop.sp  A1 op-amp loop gain in the reset configuration
+* ------------------------------------------------------------------------------
+.option num_threads=1
+
+* Supplies and control
+Vdd   vdda 0 {vdd}
+Vbs   vbench 0 {vdd}
+Vpd   pd 0 0
+Vcm   cm 0 {vdd/2}
+Vvg   vground 0 {vdd/2}
+Ven   en 0 {vdd}
+
+* Bench IBIAS mirror
+Iref  mref 0 10u
+XMBD  mref mref vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+XMBO  ibias mref vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+
+* Device under test
+Xbias ibias pd pdb vbn vbnc vbp vbpc vdda 0 nunrc_bias
+Xa1   xp xn op on vbn vbnc vbp vbpc pd pdb vdda 0 nunrc_ota
+
+* Source and input resistors
+XRSP  cm sp 0 sky130_fd_pr__res_high_po_0p69 L=1.02
+XRSN  cm sn 0 sky130_fd_pr__res_high_po_0p69 L=1.02
+XRINP sp xn 0 sky130_fd_pr__res_high_po_0p69 L=71.08
+XRINN sn xp 0 sky130_fd_pr__res_high_po_0p69 L=71.08
+
+* Loop break
+* Voltage and current injection at both outputs in antiphase, so the
+* combination gives the differential loop gain.
+Vinjp fp op dc 0 ac 1
+Vinjn fn on dc 0 ac 1 180
+Iinjp 0 op dc 0 ac 0
+Iinjn 0 on dc 0 ac 0 180
+
+* Feedback with C1 shorted by the reset switch
+XRFP  fp xn 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XRFN  fn xp 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XC1P  xn fp sky130_fd_pr__cap_mim_m3_1 W=60 L=60.3
+XC1N  xp fn sky130_fd_pr__cap_mim_m3_1 W=60 L=60.3
+XS1P  xn fp en vdda 0 nunrc_switch
+XS1N  xp fn en vdda 0 nunrc_switch
+
+* Next stage input and wiring
+XR1P  fp vground 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XR1N  fn vground 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+Cwop  fp 0 60f $ wire estimate, A1 output to A2 and C1
+Cwon  fn 0 60f $ wire estimate, A1 output to A2 and C1
+Cwxp  xp 0 30f $ wire estimate, A1 virtual ground
+Cwxn  xn 0 30f $ wire estimate, A1 virtual ground
+
+.control
+op
+let out_cm = (v(op) + v(on))/2
+echo "out_cm_v = $&out_cm"
+
+* voltage injection
+ac dec 20 1k 10G
+let tv = -v(op)/v(fp)
+
+* current injection
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 1k 10G
+let iforward = -i(vinjp)
+let ti = -(iforward - 1)/iforward
+
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+
+let ugf = -1
+let phase_ugf = 0
+let gain_dc = 0
+meas ac ugf when loop_db = 0 fall = 1
+meas ac phase_ugf find loop_deg at = ugf
+meas ac gain_dc find loop_db at = 1k
+if ugf > 0
+  let pm = 180 + phase_ugf
+  let ugf_mhz = ugf/1e6
+  echo "pm_deg = $&pm"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "dc_gain_db = $&gain_dc"
+else
+  echo "opamp_loop: unity-gain crossing not found"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,78 @@
+* ------------------------------------------------------------------------------
+* nunrc_filter.spice  third-order Chebyshev active-RC filter top
+* ------------------------------------------------------------------------------
+* Resistors are res_high_po 0.69 um wide, R = 471 Ohm/um x l + 0.52 kOhm at tt.
+* Capacitors are cap_mim_m3_1, 2.0 fF/um2. RU = 35 kOhm, ideal edge 1.00 MHz.
+* The parameter rscale lengthens every filter resistor together. It is 1 in the
+* product and is raised only by the criterion bench for its outside-bound run.
+
+.subckt nunrc_filter INP INN OUTP OUTN IBIAS PD INT_SHORT VDDA VSSA rscale=1
+
+* ------------------------------------------------------------------------------
+* Bias and power-down
+* ------------------------------------------------------------------------------
+xbias IBIAS PD pdb vbn vbnc vbp vbpc VDDA VSSA nunrc_bias
+
+* ------------------------------------------------------------------------------
+* A1 lossy integrator, real pole 0.6265
+* ------------------------------------------------------------------------------
+* RIN is RU less the 1 kOhm source resistance
+xrinp INP  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale}
+xrinn INN  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale}
+xrf1p y1p  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xrf1n y1n  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+* C1 = 7.26 pF
+xc1p  x1n  y1p sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3
+xc1n  x1p  y1n sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3
+xs1p  x1n  y1p INT_SHORT VDDA VSSA nunrc_switch
+xs1n  x1p  y1n INT_SHORT VDDA VSSA nunrc_switch
+xa1   x1p  x1n y1p y1n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
+
+* ------------------------------------------------------------------------------
+* A2 lossy integrator of the biquad, Q = 1.706
+* ------------------------------------------------------------------------------
+xr1p  y1p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xr1n  y1n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+* RQ = 1.706 RU
+xrqp  y2p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale}
+xrqn  y2n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale}
+* R4 crossed from A3, the inversion of the Tow-Thomas loop
+* A3's negative output is the macro's OUTP, so the passband gain is +1
+xr4p  OUTP  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xr4n  OUTN  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+* CA = 4.25 pF
+xcap  x2n  y2p sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xcan  x2p  y2n sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xs2p  x2n  y2p INT_SHORT VDDA VSSA nunrc_switch
+xs2n  x2p  y2n INT_SHORT VDDA VSSA nunrc_switch
+xa2   x2p  x2n y2p y2n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
+
+* ------------------------------------------------------------------------------
+* A3 integrator of the biquad
+* ------------------------------------------------------------------------------
+xr3p  y2p  x3n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xr3n  y2n  x3p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+* CB = 4.25 pF
+xcbp  x3n  OUTN sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xcbn  x3p  OUTP sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xs3p  x3n  OUTN INT_SHORT VDDA VSSA nunrc_switch
+xs3n  x3p  OUTP INT_SHORT VDDA VSSA nunrc_switch
+xa3   x3p  x3n OUTN OUTP vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+* Virtual grounds run about 150 um to their resistors and capacitors.
+cwx1p x1p VSSA 20f
+cwx1n x1n VSSA 20f
+cwx2p x2p VSSA 20f
+cwx2n x2n VSSA 20f
+cwx3p x3p VSSA 20f
+cwx3n x3n VSSA 20f
+cwy1p y1p VSSA 40f
+cwy1n y1n VSSA 40f
+cwy2p y2p VSSA 40f
+cwy2n y2n VSSA 40f
+cwoutn OUTN VSSA 60f
+cwoutp OUTP VSSA 60f
+.ends nunrc_filter

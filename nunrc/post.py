@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------------
+# post.py  figures from an ngspice bench run
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nunrc import distortion, response, settling
+from nunrc.waveform import read_wrdata
+
+STOPBAND_HZ     = 4e6
+THD_TONE_HZ     = 200e3
+HOLD_WINDOW     = 1e-6             # cm_hold averaging window, s
+WAKE_DIFF_TOL   = 0.01             # relative to the final differential output
+WAKE_CM_TOL     = 20e-3            # V
+BIAS_TOL        = 10e-3            # V, replica output
+SUPPLY_TOL      = 0.05             # relative to the final supply current
+
+
+class PostError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+def post_ac(path):
+    data = read_wrdata(path, ("frequency", "gdb"), min_rows=3)
+    result = response.measure(data["frequency"], data["gdb"], stopband_hz=STOPBAND_HZ)
+    return {
+        "edge_mhz":      result.edge_hz / 1e6,
+        "ripple_db":     result.ripple_db,
+        "atten_4mhz_db": result.atten_4mhz_db,
+        "dc_gain_db":    result.dc_gain_db,
+    }
+
+
+def post_thd(path):
+    data = read_wrdata(path, ("time", "voutd", "vind"), min_rows=4)
+    time = data["time"]
+    return {
+        "thd_db":  distortion.thd_db(time, data["voutd"], THD_TONE_HZ),
+        "gain_db": distortion.gain_db(time, data["voutd"], data["vind"], THD_TONE_HZ),
+    }
+
+
+def post_cm_hold(path):
+    data = read_wrdata(path, ("time", "vdda", "ocm1", "ocm2", "ocm3"), min_rows=4)
+    time = data["time"]
+    start = time[-1] - HOLD_WINDOW
+    if start < time[0]:
+        raise PostError(f"{path}: record is shorter than {HOLD_WINDOW * 1e6:g} us")
+
+    middle = settling.window_mean(time, data["vdda"], start) / 2
+    figures = {}
+    for name in ("ocm1", "ocm2", "ocm3"):
+        figures[f"{name}_mv"] = 1e3 * (settling.window_mean(time, data[name], start) - middle)
+    worst = max(abs(value) for value in figures.values())
+    return {"ocm_error_mv": worst, **figures}
+
+
+def post_wake(path):
+    data = read_wrdata(path, ("time", "vpd", "voutd", "voutcm", "vrep", "idd"), min_rows=4)
+    time, pd = data["time"], data["vpd"]
+    differential = settling.settle_time(time, pd, data["voutd"], WAKE_DIFF_TOL, relative=True)
+    common = settling.settle_time(time, pd, data["voutcm"], WAKE_CM_TOL)
+    bias = settling.settle_time(time, pd, data["vrep"], BIAS_TOL)
+    supply = settling.settle_time(time, pd, np.abs(data["idd"]), SUPPLY_TOL, relative=True)
+    return {
+        "settle_us":       1e6 * max(differential, common),
+        "bias_start_us":   1e6 * bias,
+        "supply_start_us": 1e6 * supply,
+    }
+
+
+BENCHES = {
+    "ac":      post_ac,
+    "thd":     post_thd,
+    "cm_hold": post_cm_hold,
+    "wake":    post_wake,
+}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def figures(bench, run_dir):
+    if bench not in BENCHES:
+        raise PostError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
+    values = BENCHES[bench](Path(run_dir) / f"{bench}.txt")
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise PostError(f"{bench}.{name} is not finite")
+    return values
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m nunrc.post BENCH", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        values = figures(bench, run_dir)
+    except (OSError, ValueError, PostError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# test_post.py  bench post-processing tests
+# ------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from nunrc import post
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write_table(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" " + "  ".join(f"{name:<15}" for name in names)]
+    lines += [" " + "  ".join(f"{value: .8e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(bench, run_dir, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    code = post.main([bench])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+# ------------------------------------------------------------------------------
+# Bench inputs
+# ------------------------------------------------------------------------------
+def ac_columns(edge_hz=1e6):
+    frequency = np.geomspace(1e3, 100e6, 1001)
+    b, a = signal.cheby1(3, 0.5, 2 * np.pi * edge_hz, analog=True)
+    _, h = signal.freqs(b, a, 2 * np.pi * frequency)
+    return {"frequency": frequency, "gdb": 20 * np.log10(np.abs(h))}
+
+
+def thd_columns():
+    rng = np.random.default_rng(3)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-9, 30e-9, 3000))))
+    time = time[time <= 30e-6]
+    phase = 2 * np.pi * 200e3 * time
+    vind = 0.4 * np.sin(phase)
+    voutd = -0.36 * np.sin(phase - 0.4) + 0.0036 * np.sin(3 * phase)
+    return {"time": time, "voutd": voutd, "vind": vind}
+
+
+def cm_columns(offsets):
+    time = np.linspace(0, 5e-6, 2001)
+    columns = {"time": time, "vdda": np.full_like(time, 1.8)}
+    for n, offset in enumerate(offsets, start=1):
+        # a large start-up error that is gone before the last microsecond
+        columns[f"ocm{n}"] = 0.9 + offset + 0.3 * np.exp(-time / 0.3e-6)
+    return columns
+
+
+def wake_columns(diff_tau, cm_tau, release=1e-6):
+    # PD falls symmetrically about the release, so its half level is met at the release
+    time = np.concatenate((np.linspace(0, release - 1e-9, 100), np.linspace(release + 1e-9, 15e-6, 3000)))
+    after = np.clip(time - release, 0, None)
+    vpd = np.where(time < release, 1.8, 0.0)
+    return {
+        "time": time,
+        "vpd": vpd,
+        "voutd": 0.4 * (1 - np.exp(-after / diff_tau)),
+        "voutcm": 0.9 + 0.2 * np.exp(-after / cm_tau),
+        "vrep": 0.9 - 0.5 * np.exp(-after / 0.2e-6),
+        "idd": -(1.9e-3 - 1.5e-3 * np.exp(-after / 0.1e-6)),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def test_ac(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "ac.txt", ac_columns(0.97e6))
+    code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert list(figures) == ["edge_mhz", "ripple_db", "atten_4mhz_db", "dc_gain_db"]
+    assert figures["edge_mhz"] == pytest.approx(0.97, rel=2e-3)
+    assert figures["ripple_db"] == pytest.approx(0.5, abs=5e-3)
+    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
+    assert 35 < figures["atten_4mhz_db"] < 40
+
+
+def test_thd(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "thd.txt", thd_columns())
+    code, figures, _ = run("thd", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ((0.030, -0.005, 0.010), 30.0),
+    ((0.010, -0.005, -0.045), 45.0),
+    ((-0.002, 0.060, 0.001), 60.0),
+])
+def test_cm_hold_picks_worst(tmp_path, monkeypatch, capsys, offsets, worst):
+    write_table(tmp_path / "cm_hold.txt", cm_columns(offsets))
+    code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ocm_error_mv"] == pytest.approx(worst, abs=0.01)
+    for n, offset in enumerate(offsets, start=1):
+        assert figures[f"ocm{n}_mv"] == pytest.approx(1e3 * offset, abs=0.01)
+
+
+def test_cm_hold_tracks_supply(tmp_path, monkeypatch, capsys):
+    columns = cm_columns((0.0, 0.0, 0.0))
+    columns["vdda"] = np.full_like(columns["time"], 1.62)
+    write_table(tmp_path / "cm_hold.txt", columns)
+    code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ocm_error_mv"] == pytest.approx(90.0, abs=0.01)
+
+
+@pytest.mark.parametrize("diff_tau, cm_tau", [(0.8e-6, 0.3e-6), (0.3e-6, 0.8e-6)])
+def test_wake_takes_later_of_both(tmp_path, monkeypatch, capsys, diff_tau, cm_tau):
+    write_table(tmp_path / "wake.txt", wake_columns(diff_tau, cm_tau))
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    expected = max(diff_tau * np.log(100), cm_tau * np.log(10))
+    assert figures["settle_us"] == pytest.approx(1e6 * expected, rel=0.01)
+    assert figures["bias_start_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
+    assert figures["supply_start_us"] == pytest.approx(0.1 * np.log(1.5 / (0.05 * 1.9)), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+def test_missing_file(tmp_path, monkeypatch, capsys):
+    code, figures, error = run("ac", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "no such file" in error
+
+
+def test_missing_column(tmp_path, monkeypatch, capsys):
+    columns = wake_columns(0.3e-6, 0.3e-6)
+    del columns["vrep"]
+    write_table(tmp_path / "wake.txt", columns)
+    code, figures, error = run("wake", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "vrep" in error
+
+
+def test_garbled_value(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "thd.txt", thd_columns())
+    lines = (tmp_path / "thd.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "thd.txt").write_text("\n".join(lines) + "\n")
+    code, figures, error = run("thd", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "not numeric" in error
+
+
+def test_short_sweep(tmp_path, monkeypatch, capsys):
+    columns = ac_columns()
+    keep = columns["frequency"] < 3e6
+    write_table(tmp_path / "ac.txt", {name: value[keep] for name, value in columns.items()})
+    code, _, error = run("ac", tmp_path, monkeypatch, capsys)
+    assert code != 0 and "does not reach" in error
+
+
+def test_wake_not_settled(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "wake.txt", wake_columns(5e-6, 0.3e-6))
+    code, _, error = run("wake", tmp_path, monkeypatch, capsys)
+    assert code != 0 and "not settled" in error
+
+
+def test_cm_hold_too_short(tmp_path, monkeypatch, capsys):
+    columns = cm_columns((0.0, 0.0, 0.0))
+    keep = columns["time"] < 0.8e-6
+    write_table(tmp_path / "cm_hold.txt", {name: value[keep] for name, value in columns.items()})
+    code, _, error = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code != 0 and "shorter" in error
+
+
+def test_unknown_bench_and_no_dir(tmp_path, monkeypatch, capsys):
+    code, _, error = run("noise", tmp_path, monkeypatch, capsys)
+    assert code != 0 and "unknown bench" in error
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert post.main(["ac"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_line(tmp_path):
+    write_table(tmp_path / "ac.txt", ac_columns())
+    done = subprocess.run([sys.executable, "-m", "nunrc.post", "ac"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[0].startswith("edge_mhz = 1")
+
+    (tmp_path / "ac.txt").unlink()
+    done = subprocess.run([sys.executable, "-m", "nunrc.post", "ac"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "no such file" in done.stderr
