@@ -33,6 +33,7 @@ GROWTH_TARGET_S  = 10e-6
 OUTSIDE_FACTOR   = 1.5       # outside R at least this over the largest stable R
 RUN_LIMIT_S      = 200e-6    # longest transient the bench will start
 INPUT_DIFF_V     = 0.4
+LEAF_CELLS       = ("nunrc_ota", "nunrc_bias", "nunrc_switch")
 
 
 class BenchError(RuntimeError):
@@ -67,12 +68,26 @@ def run_ngspice(folder, name, text):
 
 def preamble(env, title):
     root = pathlib.Path.cwd()
-    return f"""{title}
-.include {env['header']}
-.include {env['netlist']}
-.include {root / 'benches' / 'nunrc_bench.spice'}
-.option num_threads=1 reltol=1e-4
-"""
+    lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
+
+    # signoff hands over the bench's own cell only, so the other leaf cells
+    # are taken from their schematics
+    defined = subcircuits(env["netlist"])
+    for cell in LEAF_CELLS:
+        if cell not in defined:
+            lines.append(f".include {root / 'circuits' / (cell + '.spice')}")
+    lines.append(f".include {root / 'benches' / 'nunrc_bench.spice'}")
+    lines.append(".option num_threads=1 reltol=1e-4")
+    return "\n".join(lines) + "\n"
+
+
+def subcircuits(path):
+    names = set()
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
 
 
 # ------------------------------------------------------------------------------
@@ -163,8 +178,8 @@ Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
 Vpdsrc pdsrc  0 pwl(0 {vdd} {RELEASE_S} {vdd} {RELEASE_S + 2e-9} 0)
 Vshsrc shsrc  0 pwl(0 {vdd} {SHORT_RELEASE_S} {vdd} {SHORT_RELEASE_S + 2e-9} 0)
-Xpd    pdsrc pd vdda 0 bench_driver
-Xsh    shsrc ishort vdda 0 bench_driver
+Xpd    pdsrc pd vbench 0 bench_edge
+Xsh    shsrc ishort vbench 0 bench_edge
 Vcm    cm 0 {mid}
 Vsrcp  srcp cm {INPUT_DIFF_V / 2}
 Vsrcn  srcn cm {-INPUT_DIFF_V / 2}

@@ -1,0 +1,74 @@
+wake bench
+* ------------------------------------------------------------------------------
+* wake.sp  Power-down release with the sequencer co-simulated
+* ------------------------------------------------------------------------------
+.option num_threads=1
+.include circuits/nunrc_filter.spice
+.include benches/nunrc_bench.spice
+
+* Supplies
+Vdd    vdda   0 {vdd}
+Vbench vbench 0 {vdd}
+
+* PD and CLK with real edges
+Vpdsrc  pdsrc  0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+Vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Xpd     pdsrc  pd  vbench 0 bench_edge
+Xclk    clksrc clk vbench 0 bench_edge
+
+* COUNT = 16
+Vcounthi counthi 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Sequencer (Icarus through d_cosim)
+* ------------------------------------------------------------------------------
+* Icarus flops ignore a PD level that is already high at time zero, so the
+* sequencer's PD input is held low for the first nanosecond to give it the
+* rising edge that a power-up would.
+Vpowerup powerup 0 pwl(0 0 1n 0 2n {vdd})
+Atobits  [clk pd powerup counthi 0 0 0 0] [clk_d pd_d powerup_d c4_d c3_d c2_d c1_d c0_d] tobits
+Apdseq   [pd_d powerup_d] pdseq_d powerupgate
+Awake    [clk_d pdseq_d c4_d c3_d c2_d c1_d c0_d] [short_d ready_d] wake
+Atoanalog [short_d ready_d] [shortsrc ready] toanalog
+Xshort   shortsrc int_short vdda 0 bench_edge
+
+.model tobits      adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model powerupgate d_and
+.model toanalog    dac_bridge(out_low=0 out_high={vdd})
+.model wake        d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nunrc_wake.vvp"]
+
+* ------------------------------------------------------------------------------
+* Source, macro and loads
+* ------------------------------------------------------------------------------
+* +0.4 V differential DC input around mid-supply
+Vcm   cm   0  {vdd/2}
+Vsrcp srcp cm 0.2
+Vsrcn srcn cm -0.2
+Xsrc  srcp srcn inp inn bench_source
+
+Xibias ibias vbench 0 bench_ibias
+Xdut   inp inn outp outn ibias pd int_short vdda 0 nunrc_filter
+Xadc   outp outn vdda 0 bench_adc_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 2n 12u
+
+* release to READY
+let half = vecmax(v(pd))/2
+meas tran tpd    when v(pd)=$&half fall=1
+meas tran tready when v(ready)=$&half rise=1
+let ready_us = (tready - tpd)*1e6
+echo "ready_us = $&ready_us"
+
+* waveforms for the settling figures
+let vpd    = v(pd)
+let voutd  = v(outp) - v(outn)
+let voutcm = (v(outp) + v(outn))/2
+let vrep   = v(xdut.xbias.rout)
+let idd    = -i(vdd)
+wrdata wake.txt vpd voutd voutcm vrep idd
+.endc
+.end
