@@ -3,6 +3,33 @@
 # ------------------------------------------------------------------------------
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
+
+.PHONY: all setup build test tt clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Set-up, tests and the typical-corner job
+# ------------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+build: rtl synth
+
+# unit tests, then every sign-off configuration whole
+test: setup build
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# the whole filter at tt, bench by bench
+tt: setup build
+	for bench in $(TT_BENCH); do $(SIGNOFF) sim signoff/nunrc.toml $$bench --corner tt || exit 1; done
+
+clean:
+	rm -rf build
 
 # ------------------------------------------------------------------------------
 # Wake sequencer RTL and synthesis

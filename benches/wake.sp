@@ -3,6 +3,9 @@ wake bench
 * wake.sp  Power-down release with the sequencer co-simulated
 * ------------------------------------------------------------------------------
 .option num_threads=1
+* Nodes left floating in power-down stop the operating point at slow, so
+* every node gets a 1 TOhm leakage path to ground.
+.option rshunt=1e12
 .include circuits/nunrc_filter.spice
 .include benches/nunrc_bench.spice
 
@@ -25,12 +28,17 @@ Vcounthi counthi 0 {vdd}
 * Icarus flops ignore a PD level that is already high at time zero, so the
 * sequencer's PD input is held low for the first nanosecond to give it the
 * rising edge that a power-up would.
-Vpowerup powerup 0 pwl(0 0 1n 0 2n {vdd})
-Atobits  [clk pd powerup counthi 0 0 0 0] [clk_d pd_d powerup_d c4_d c3_d c2_d c1_d c0_d] tobits
-Apdseq   [pd_d powerup_d] pdseq_d powerupgate
-Awake    [clk_d pdseq_d c4_d c3_d c2_d c1_d c0_d] [short_d ready_d] wake
+Vpowerup  powerup 0 pwl(0 0 1n 0 2n {vdd})
+Atobits   [clk pd powerup counthi 0 0 0 0] [clk_d pd_d powerup_d c4_d c3_d c2_d c1_d c0_d] tobits
+Apdseq    [pd_d powerup_d] pdseq_d powerupgate
+
+* Ports follow the module's order, with COUNT most significant bit first.
+Awake     [clk_d pdseq_d c4_d c3_d c2_d c1_d c0_d] [short_d ready_d] wake
 Atoanalog [short_d ready_d] [shortsrc ready] toanalog
-Xshort   shortsrc int_short vdda 0 bench_edge
+
+* The INT_SHORT driver stands in for the sequencer's output cell and runs on
+* the bench supply, so idd holds only the macro's own current.
+Xshort    shortsrc int_short vbench 0 bench_edge
 
 .model tobits      adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model powerupgate d_and

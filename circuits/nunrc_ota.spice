@@ -5,14 +5,18 @@
 
 * Input pair and tail
 * The pair is wide and minimum length so that its VGS at ss, -40 C leaves the
-* tail about 0.18 V. The tail output conductance at that drain voltage sets Gmc.
-XMINP FOLDN INP TAIL VSSA sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ weak inversion, 3 mS at 125 uA
-XMINN FOLDP INN TAIL VSSA sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ matches XMINP
-XMTAIL TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ long L for low gds at 0.18 V
+* tail about 0.2 V. The tail output conductance at that drain voltage sets Gmc.
+* The pair bodies are tied to TAIL, so the pair must sit in its own p-well
+* over deep n-well in the layout.
+XMINP FOLDN INP TAIL TAIL sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ weak inversion, 3 mS at 125 uA
+XMINN FOLDP INN TAIL TAIL sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ matches XMINP
+XMTAIL TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ long L for low gds at 0.2 V
 
 * Folding sources
-XMFOLDP FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=160 L=1 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ 185 uA at 0.3 V drop
-XMFOLDN FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=160 L=1 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ matches XMFOLDP
+* The folding sources set most of the output current mismatch, so they are
+* long and large.
+XMFOLDP FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ L = 3 for matching, 180 uA
+XMFOLDN FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ matches XMFOLDP
 
 * Output cascodes
 XMCASPP OUTP VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ short L for the folding-node pole
@@ -21,8 +25,8 @@ XMCASNP OUTP VBNC SINKP VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2
 XMCASNN OUTN VBNC SINKN VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMCASNP
 
 * Output sinks
-XMSINKP SINKP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=165 L=1 nf=6 as=31.9 ad=23.92 ps=222.3 pd=166.7 $ 60 uA from the tail line, short L keeps VBN load low
-XMSINKN SINKN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=165 L=1 nf=6 as=31.9 ad=23.92 ps=222.3 pd=166.7 $ matches XMSINKP
+XMSINKP SINKP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ tail L and density, 59 uA
+XMSINKN SINKN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ matches XMSINKP
 
 * Power-down clamps
 XMOFFBP VBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line

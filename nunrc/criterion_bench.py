@@ -31,7 +31,7 @@ SHORT_RELEASE_S  = 2.1e-6    # INT_SHORT falls, as the sequencer does at COUNT 1
 INSIDE_MIN_S     = 10e-6
 GROWTH_TARGET_S  = 10e-6
 OUTSIDE_FACTOR   = 1.5       # outside R at least this over the largest stable R
-RUN_LIMIT_S      = 200e-6    # longest transient the bench will start
+RUN_LIMIT_S      = 600e-6    # longest transient the bench will start
 INPUT_DIFF_V     = 0.4
 LEAF_CELLS       = ("nunrc_ota", "nunrc_bias", "nunrc_switch")
 

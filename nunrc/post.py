@@ -17,6 +17,7 @@ WAKE_DIFF_TOL   = 0.01             # relative to the final differential output
 WAKE_CM_TOL     = 20e-3            # V
 BIAS_TOL        = 10e-3            # V, replica output
 SUPPLY_TOL      = 0.05             # relative to the final supply current
+SUPPLY_AVERAGE  = 50e-9            # s, supply current averaging window
 
 
 class PostError(RuntimeError):
@@ -67,7 +68,10 @@ def post_wake(path):
     differential = settling.settle_time(time, pd, data["voutd"], WAKE_DIFF_TOL, relative=True)
     common = settling.settle_time(time, pd, data["voutcm"], WAKE_CM_TOL)
     bias = settling.settle_time(time, pd, data["vrep"], BIAS_TOL)
-    supply = settling.settle_time(time, pd, np.abs(data["idd"]), SUPPLY_TOL, relative=True)
+    # Switch gate charge at the integrator release draws sub-nanosecond
+    # spikes that are no part of the bias start, so the current is averaged.
+    current = settling.centred_mean(time, np.abs(data["idd"]), SUPPLY_AVERAGE)
+    supply = settling.settle_time(time, pd, current, SUPPLY_TOL, relative=True)
     return {
         "settle_us":       1e6 * max(differential, common),
         "bias_start_us":   1e6 * bias,

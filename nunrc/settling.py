@@ -36,6 +36,21 @@ def window_mean(time, signal, start):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+def centred_mean(time, signal, width):
+    """Time-weighted mean of signal over a window of width centred on each sample.
+
+    The window is clipped at both ends of the record.
+    """
+    time, signal = check_record(time, signal)
+    if width <= 0:
+        raise SettlingError("averaging width must be positive")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)))
+    low = np.clip(time - width / 2, time[0], time[-1])
+    high = np.clip(time + width / 2, time[0], time[-1])
+    span = high - low
+    return (np.interp(high, time, area) - np.interp(low, time, area)) / span
+
+
 def release_time(time, pd):
     """Last falling crossing of PD through half its high level, interpolated."""
     time, pd = check_record(time, pd)

@@ -133,6 +133,32 @@ def test_wake_takes_later_of_both(tmp_path, monkeypatch, capsys, diff_tau, cm_ta
     assert figures["supply_start_us"] == pytest.approx(0.1 * np.log(1.5 / (0.05 * 1.9)), rel=0.01)
 
 
+def with_supply_event(columns, start, width, size):
+    # insert samples so the event's edges are resolved on the record's grid
+    edges = np.array([start - 1e-12, start, start + width, start + width + 1e-12])
+    time = np.union1d(columns["time"], edges)
+    result = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    inside = (time >= start) & (time <= start + width)
+    result["idd"] = np.where(inside, result["idd"] * (1 + size), result["idd"])
+    return result
+
+
+def test_wake_supply_ignores_a_nanosecond_spike(tmp_path, monkeypatch, capsys):
+    columns = with_supply_event(wake_columns(0.5e-6, 0.5e-6), 3e-6, 0.4e-9, 0.5)
+    write_table(tmp_path / "wake.txt", columns)
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["supply_start_us"] == pytest.approx(0.1 * np.log(1.5 / (0.05 * 1.9)), rel=0.01)
+
+
+def test_wake_supply_sees_a_lasting_step(tmp_path, monkeypatch, capsys):
+    columns = with_supply_event(wake_columns(0.5e-6, 0.5e-6), 3e-6, 300e-9, 0.1)
+    write_table(tmp_path / "wake.txt", columns)
+    code, figures, _ = run("wake", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["supply_start_us"] == pytest.approx(2.3, abs=0.03)
+
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------

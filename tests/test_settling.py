@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from nunrc import settling
 from nunrc.settling import SettlingError, release_time, settle_time, window_mean
 
 TIME = np.concatenate((np.linspace(0, 2e-6, 201)[:-1], np.geomspace(2e-6, 20e-6, 4000)))
@@ -89,3 +90,18 @@ def test_garbled_record():
         settle_time(TIME, pd_wave(), signal, 0.01)
     with pytest.raises(SettlingError, match="length"):
         settle_time(TIME, pd_wave(), signal[:-1], 0.01)
+
+
+def test_centred_mean_of_a_ramp_and_a_pulse():
+    time = np.linspace(0.0, 10.0, 10001)
+    ramp = settling.centred_mean(time, 2.0 * time, 1.0)
+    assert ramp[5000] == pytest.approx(10.0, abs=1e-9)
+    assert ramp[0] == pytest.approx(0.5, abs=1e-3)
+    pulse = np.where((time >= 4.0) & (time < 4.1), 1.0, 0.0)
+    assert settling.centred_mean(time, pulse, 1.0)[4050] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_centred_mean_rejects_a_zero_width():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(settling.SettlingError):
+        settling.centred_mean(time, time, 0.0)

@@ -1,0 +1,85 @@
+# NUNRC
+
+NUNRC is a hard macro for an industrial and automotive sensor-interface chip. It is a third-order, 0.5 dB-ripple Chebyshev, fully differential active-RC low-pass filter with a 1 MHz passband edge, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It sits ahead of the ADC and is powered down between conversion bursts.
+
+A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas biquad (A2 lossy integrator, A3 integrator, crossed feedback from A3 to A2) sets the complex pair. The three NMOS-input folded-cascode op-amps carry no common-mode feedback. Each op-amp's negative common-mode transconductance Gmc holds its output common mode through the filter's own resistors, and the resistor level is bounded by the common-mode loop-gain criterion of Stability Analysis of Fully Differential Active-RC Filters (title in translation, section 2). One self-feedback bias loop, a replica half-circuit with a differential-pair error amplifier, holds the outputs at mid-supply. Transmission gates short the integrating capacitors after wake-up until a SystemVerilog sequencer releases them.
+
+```
+             RS 1k/side                                              ADC load
+ INP ───/\/\───┐   ┌─────────┐     ┌─────────┐     ┌─────────┐     2 pF/side
+               ├──▶│ A1      │────▶│ A2      │────▶│ A3      │──┬──▶ OUTP/OUTN
+ INN ───/\/\───┘   │ lossy   │     │ lossy   │◀────┤ integr. │  │
+                   │ integr. │     │ integr. │ R4 crossed      │◀─┘
+                   └────┬────┘     └────┬────┘     └────┬────┘
+                        │   INT_SHORT: switches across C1, CA, CB
+                   ─────┴──────────────┴───────────────┴────  bias lines
+ IBIAS 10 uA ───▶ ┌──────────────────────────────────────────┐ ◀── PD
+                  │ replica half-circuit, error amplifier,   │
+                  │ mid-supply divider, mirrors, PD switches │
+                  └──────────────────────────────────────────┘
+ CLK, PD, COUNT[4:0] ───▶ nunrc_wake (SystemVerilog) ───▶ INT_SHORT, READY
+```
+
+## 1. Results
+
+The table below gives every row of the specification from one whole run of `signoff run signoff/nunrc.toml` (RESULTS_RUN). Every figure is from the transistor schematic with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted, and no model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
+
+RESULTS_TABLE
+
+Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The binding rows call for the extracted op-amps. Until the layout exists they are met on the schematic only.
+
+## 2. Pins
+
+The macro's pins are listed below. Digital pins are 1.8 V CMOS on VDDA.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V |
+| INP, INN | input | common mode VDDA/2, from a 1 kOhm source per side |
+| OUTP, OUTN | output | into the ADC sampling network, 2 pF per side behind a closed switch |
+| IBIAS | input | 10 uA sunk by the macro |
+| PD | input | power-down, active high, asynchronous; must be high while VDDA ramps up and until IBIAS flows, because the sequencer has no power-on reset |
+| CLK | input | sequencer clock, 10 MHz |
+| COUNT[4:0] | input | cycles of short after PD falls, 13 to 26 at 10 MHz, static while PD is low |
+| READY | output | high once the integrators are released |
+
+## 3. Use
+
+Two commands do all the set-up on a fresh machine of this kind and run the work. Each first installs the Python packages of `requirements.txt` and builds the sequencer (Icarus for the co-simulation, Yosys onto sky130_fd_sc_hd for the transistor benches).
+
+| Command | What it does |
+|---|---|
+| `make tt` | the main job: the whole filter on transistors at tt, bench by bench, with its figures printed |
+| `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
+
+`.ci/run` installs what it needs and calls `make test`.
+
+The project needs these tools on the machine, as the `chip` machine kind has them:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off. It runs the benches at the three corners and with mismatch, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending` |
+| ngspice 45 | every bench, with d_cosim for the sequencer |
+| Icarus Verilog | the sequencer in the wake-up co-simulation |
+| Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
+| SKY130 (sky130A under `PDK_ROOT`) | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd cells |
+| Python 3.11 with numpy, scipy, pytest, matplotlib | the measurement code in `nunrc/` and its tests |
+
+Every package named by the specification is served, so none is replaced.
+
+## 4. Repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a file: `nunrc_ota`, `nunrc_bias`, `nunrc_switch`, and the filter top `nunrc_filter` |
+| `rtl/` | `nunrc_wake.sv`, the wake-up sequencer |
+| `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist |
+| `benches/` | ngspice decks, one a bench, and the bench fixtures (source, ADC load, IBIAS mirror, edge shaping) |
+| `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench |
+| `signoff/` | `nunrc.toml`, the copied locked limits `nunrc.limits.toml`, and `pending` |
+| `tests/` | pytest tests, `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
+| `doc/` | block notes, the design review record, design-failure notes and the attempts log |
+
+The planted fault `tests/faults/rq_unit_resistor.patch` draws RQ as a unit resistor, and the passband edge row must fail with it at every corner.
