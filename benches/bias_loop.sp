@@ -3,6 +3,7 @@ bias loop bench
 * bias_loop.sp  bias loop gain at the error-amplifier output
 * ------------------------------------------------------------------------------
 .option num_threads=1
+.include benches/nunrc_bench.spice
 
 * Supplies and control
 Vdd   vdda 0 {vdd}
@@ -11,9 +12,7 @@ Vpd   pd 0 0
 Vcm   cm 0 {vdd/2}
 
 * Bench IBIAS mirror
-Iref  mref 0 10u
-XMBD  mref mref vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
-XMBO  ibias mref vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+Xibias ibias vbench 0 bench_ibias
 
 * Bias block
 Xbias ibias pd pdb vbn vbnc vbp vbpc vdda 0 nunrc_bias

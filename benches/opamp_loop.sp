@@ -3,6 +3,7 @@ opamp loop bench
 * opamp_loop.sp  A1 op-amp loop gain in the reset configuration
 * ------------------------------------------------------------------------------
 .option num_threads=1
+.include benches/nunrc_bench.spice
 
 * Supplies and control
 Vdd   vdda 0 {vdd}
@@ -13,9 +14,7 @@ Vvg   vground 0 {vdd/2}
 Ven   en 0 {vdd}
 
 * Bench IBIAS mirror
-Iref  mref 0 10u
-XMBD  mref mref vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
-XMBO  ibias mref vbench vbench sky130_fd_pr__pfet_01v8 W=20 L=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+Xibias ibias vbench 0 bench_ibias
 
 * Device under test
 Xbias ibias pd pdb vbn vbnc vbp vbpc vdda 0 nunrc_bias

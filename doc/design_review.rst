@@ -39,11 +39,12 @@ are listed below.
        Gmc is -35 to -61 uA/V and ``|Gmc| R`` is 1.9 to 3.4 against a
        bound of 1.40.
      - blocker
-     - Input stage sized at the slow corner first (1000/0.15 pair, long
-       1250/4 tail), RU chosen from the slow-corner Gmc.
-     - criterion bench at slow; tail conductance table in the op-amp
-       notes. ``|Gmc| R`` at slow is still above the 0.7 design window
-       (see the op-amp notes and ``signoff/pending``).
+     - Input stage sized at the slow corner first (1000/0.15 pair with
+       its body tied to its source, long 1250/4 tail), RU = 35 kOhm
+       chosen from the slow-corner Gmc.
+     - criterion bench at slow (``|Gmc| R`` = 0.685, margin 2.24); tail
+       conductance table in the op-amp notes. The run at the ss,
+       res-high, 125 C crossing is not made yet (listed).
    * - R2
      - tt: the unloaded replica output and the bias line give two high
        poles, about 2 degrees of margin.

@@ -45,6 +45,13 @@ that the loop can be probed there. The capacitor is kept this small because
 EAOUT must slew from VSSA to the trim threshold after PD falls, and that
 ramp sets the start-up time.
 
+During start-up the PMOS folding sources turn on before the trim and the
+sinks have settled, so every op-amp output and the replica output run up to
+VDDA for about 0.3 us after PD falls (seen in the wake and criterion
+transients at tt). The integrating capacitors are still shorted then and
+READY is low, so the excursion reaches neither the filter state nor a valid
+conversion.
+
 In power-down the PMOS gate lines go to VDDA, the NMOS gate lines and the
 divider tap go to VSSA, both ends of the divider open, and the IBIAS diode
 loses its gate connection. No DC path remains.

@@ -90,6 +90,14 @@ def _per_opamp(value):
     return values
 
 
+def _add_opamps(net, gmc, goc, output_capacitance):
+    # op-amp n drives yn from xn, with its own output capacitance
+    for stage, load in zip((1, 2, 3), _per_opamp(output_capacitance)):
+        net.opamp(f"x{stage}", f"y{stage}", gmc, goc)
+        if load > 0:
+            net.capacitor(f"y{stage}", None, load)
+
+
 def nunrc_network(resistance, gmc, goc, c1=C1, ca=CA, cb=CB,
                   output_capacitance=0.0, adc_load=ADC_LOAD, q=Q_RATIO):
     """Return (G, C) of the NUNRC common-mode half circuit.
@@ -120,10 +128,7 @@ def nunrc_network(resistance, gmc, goc, c1=C1, ca=CA, cb=CB,
     net.capacitor("y3", "x3", cb)
 
     # op-amps and loads
-    for stage, load in zip((1, 2, 3), _per_opamp(output_capacitance)):
-        net.opamp(f"x{stage}", f"y{stage}", gmc, goc)
-        if load > 0:
-            net.capacitor(f"y{stage}", None, load)
+    _add_opamps(net, gmc, goc, output_capacitance)
     if adc_load > 0:
         net.capacitor("y3", None, adc_load)
     return net.g, net.c
@@ -160,10 +165,7 @@ def ladder_network(resistance, gmc, goc, c13=LADDER_C13, c2=LADDER_C2,
     net.resistor("y3", "x3", r)
     net.capacitor("y3", "x3", c13)
 
-    for stage, load in zip((1, 2, 3), _per_opamp(output_capacitance)):
-        net.opamp(f"x{stage}", f"y{stage}", gmc, goc)
-        if load > 0:
-            net.capacitor(f"y{stage}", None, load)
+    _add_opamps(net, gmc, goc, output_capacitance)
     return net.g, net.c
 
 

@@ -4,6 +4,8 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from nunrc.waveform import checked_arrays
+
 TONE_HZ = 200e3
 PERIODS = 5
 SAMPLES_PER_PERIOD = 256
@@ -15,14 +17,7 @@ class DistortionError(ValueError):
 
 
 def check_record(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape:
-        raise DistortionError("time and signal must be 1-D arrays of one length")
-    if time.size < 4:
-        raise DistortionError("fewer than 4 time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise DistortionError("record holds NaN or infinity")
+    time, signal = checked_arrays(time, signal, 4, DistortionError, ("time", "signal"))
     if np.any(np.diff(time) < 0):
         raise DistortionError("time runs backwards")
 

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from nunrc.waveform import checked_arrays
+
 EDGE_DROP_DB = 0.5
 STOPBAND_HZ = 4e6
 
@@ -22,14 +24,7 @@ class Response:
 
 
 def check_sweep(frequency, gain_db):
-    frequency = np.asarray(frequency, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != gain_db.shape:
-        raise ResponseError("frequency and gain must be 1-D arrays of one length")
-    if frequency.size < 3:
-        raise ResponseError("fewer than 3 frequency points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
-        raise ResponseError("sweep holds NaN or infinity")
+    frequency, gain_db = checked_arrays(frequency, gain_db, 3, ResponseError, ("frequency", "gain"))
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ResponseError("frequency must be positive and strictly increasing")
     return frequency, gain_db

@@ -80,3 +80,28 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def checked_arrays(scale, values, minimum, error, names=("scale", "values")):
+    """1-D float arrays of one length, at least minimum points, all finite.
+
+    Raises error (an exception class) with a message naming the arrays.
+    """
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if scale.ndim != 1 or scale.shape != values.shape:
+        raise error(f"{names[0]} and {names[1]} must be 1-D arrays of one length")
+    if scale.size < minimum:
+        raise error(f"fewer than {minimum} {names[0]} points")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise error(f"{names[0]} or {names[1]} holds NaN or infinity")
+    return scale, values
+
+
+def write_wrdata(path, columns):
+    """Write columns (a dict of equal-length arrays, scale first) in wrdata form."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + "  ".join(f"{name:<15}" for name in names)]
+    lines += [" " + "  ".join(f"{value: .8e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")

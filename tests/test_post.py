@@ -10,16 +10,9 @@ import pytest
 from scipy import signal
 
 from nunrc import post
+from nunrc.waveform import write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def write_table(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" " + "  ".join(f"{name:<15}" for name in names)]
-    lines += [" " + "  ".join(f"{value: .8e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run(bench, run_dir, monkeypatch, capsys):
@@ -81,7 +74,7 @@ def wake_columns(diff_tau, cm_tau, release=1e-6):
 # Figures
 # ------------------------------------------------------------------------------
 def test_ac(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "ac.txt", ac_columns(0.97e6))
+    write_wrdata(tmp_path / "ac.txt", ac_columns(0.97e6))
     code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert list(figures) == ["edge_mhz", "ripple_db", "atten_4mhz_db", "dc_gain_db"]
@@ -92,7 +85,7 @@ def test_ac(tmp_path, monkeypatch, capsys):
 
 
 def test_thd(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "thd.txt", thd_columns())
+    write_wrdata(tmp_path / "thd.txt", thd_columns())
     code, figures, _ = run("thd", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["thd_db"] == pytest.approx(-40.0, abs=0.1)
@@ -105,7 +98,7 @@ def test_thd(tmp_path, monkeypatch, capsys):
     ((-0.002, 0.060, 0.001), 60.0),
 ])
 def test_cm_hold_picks_worst(tmp_path, monkeypatch, capsys, offsets, worst):
-    write_table(tmp_path / "cm_hold.txt", cm_columns(offsets))
+    write_wrdata(tmp_path / "cm_hold.txt", cm_columns(offsets))
     code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["ocm_error_mv"] == pytest.approx(worst, abs=0.01)
@@ -116,7 +109,7 @@ def test_cm_hold_picks_worst(tmp_path, monkeypatch, capsys, offsets, worst):
 def test_cm_hold_tracks_supply(tmp_path, monkeypatch, capsys):
     columns = cm_columns((0.0, 0.0, 0.0))
     columns["vdda"] = np.full_like(columns["time"], 1.62)
-    write_table(tmp_path / "cm_hold.txt", columns)
+    write_wrdata(tmp_path / "cm_hold.txt", columns)
     code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["ocm_error_mv"] == pytest.approx(90.0, abs=0.01)
@@ -124,7 +117,7 @@ def test_cm_hold_tracks_supply(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("diff_tau, cm_tau", [(0.8e-6, 0.3e-6), (0.3e-6, 0.8e-6)])
 def test_wake_takes_later_of_both(tmp_path, monkeypatch, capsys, diff_tau, cm_tau):
-    write_table(tmp_path / "wake.txt", wake_columns(diff_tau, cm_tau))
+    write_wrdata(tmp_path / "wake.txt", wake_columns(diff_tau, cm_tau))
     code, figures, _ = run("wake", tmp_path, monkeypatch, capsys)
     assert code == 0
     expected = max(diff_tau * np.log(100), cm_tau * np.log(10))
@@ -145,7 +138,7 @@ def with_supply_event(columns, start, width, size):
 
 def test_wake_supply_ignores_a_nanosecond_spike(tmp_path, monkeypatch, capsys):
     columns = with_supply_event(wake_columns(0.5e-6, 0.5e-6), 3e-6, 0.4e-9, 0.5)
-    write_table(tmp_path / "wake.txt", columns)
+    write_wrdata(tmp_path / "wake.txt", columns)
     code, figures, _ = run("wake", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["supply_start_us"] == pytest.approx(0.1 * np.log(1.5 / (0.05 * 1.9)), rel=0.01)
@@ -153,7 +146,7 @@ def test_wake_supply_ignores_a_nanosecond_spike(tmp_path, monkeypatch, capsys):
 
 def test_wake_supply_sees_a_lasting_step(tmp_path, monkeypatch, capsys):
     columns = with_supply_event(wake_columns(0.5e-6, 0.5e-6), 3e-6, 300e-9, 0.1)
-    write_table(tmp_path / "wake.txt", columns)
+    write_wrdata(tmp_path / "wake.txt", columns)
     code, figures, _ = run("wake", tmp_path, monkeypatch, capsys)
     assert code == 0
     assert figures["supply_start_us"] == pytest.approx(2.3, abs=0.03)
@@ -171,14 +164,14 @@ def test_missing_file(tmp_path, monkeypatch, capsys):
 def test_missing_column(tmp_path, monkeypatch, capsys):
     columns = wake_columns(0.3e-6, 0.3e-6)
     del columns["vrep"]
-    write_table(tmp_path / "wake.txt", columns)
+    write_wrdata(tmp_path / "wake.txt", columns)
     code, figures, error = run("wake", tmp_path, monkeypatch, capsys)
     assert code != 0 and not figures
     assert "vrep" in error
 
 
 def test_garbled_value(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "thd.txt", thd_columns())
+    write_wrdata(tmp_path / "thd.txt", thd_columns())
     lines = (tmp_path / "thd.txt").read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     (tmp_path / "thd.txt").write_text("\n".join(lines) + "\n")
@@ -190,13 +183,13 @@ def test_garbled_value(tmp_path, monkeypatch, capsys):
 def test_short_sweep(tmp_path, monkeypatch, capsys):
     columns = ac_columns()
     keep = columns["frequency"] < 3e6
-    write_table(tmp_path / "ac.txt", {name: value[keep] for name, value in columns.items()})
+    write_wrdata(tmp_path / "ac.txt", {name: value[keep] for name, value in columns.items()})
     code, _, error = run("ac", tmp_path, monkeypatch, capsys)
     assert code != 0 and "does not reach" in error
 
 
 def test_wake_not_settled(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "wake.txt", wake_columns(5e-6, 0.3e-6))
+    write_wrdata(tmp_path / "wake.txt", wake_columns(5e-6, 0.3e-6))
     code, _, error = run("wake", tmp_path, monkeypatch, capsys)
     assert code != 0 and "not settled" in error
 
@@ -204,7 +197,7 @@ def test_wake_not_settled(tmp_path, monkeypatch, capsys):
 def test_cm_hold_too_short(tmp_path, monkeypatch, capsys):
     columns = cm_columns((0.0, 0.0, 0.0))
     keep = columns["time"] < 0.8e-6
-    write_table(tmp_path / "cm_hold.txt", {name: value[keep] for name, value in columns.items()})
+    write_wrdata(tmp_path / "cm_hold.txt", {name: value[keep] for name, value in columns.items()})
     code, _, error = run("cm_hold", tmp_path, monkeypatch, capsys)
     assert code != 0 and "shorter" in error
 
@@ -218,7 +211,7 @@ def test_unknown_bench_and_no_dir(tmp_path, monkeypatch, capsys):
 
 
 def test_command_line(tmp_path):
-    write_table(tmp_path / "ac.txt", ac_columns())
+    write_wrdata(tmp_path / "ac.txt", ac_columns())
     done = subprocess.run([sys.executable, "-m", "nunrc.post", "ac"], cwd=ROOT,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True, timeout=60)

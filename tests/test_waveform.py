@@ -79,3 +79,12 @@ def test_no_header(tmp_path):
 def test_empty_file(tmp_path):
     with pytest.raises(WaveformError, match="empty"):
         read_wrdata(write(tmp_path / "a.txt", "\n"))
+
+
+def test_writer_round_trip(tmp_path):
+    from nunrc.waveform import write_wrdata
+    time = np.linspace(0.0, 1e-6, 7)
+    write_wrdata(tmp_path / "round.txt", {"time": time, "vout": 2 * time - 1e-7})
+    data = read_wrdata(tmp_path / "round.txt")
+    assert list(data) == ["time", "vout"]
+    assert np.allclose(data["vout"], 2 * time - 1e-7, rtol=1e-8, atol=1e-20)
