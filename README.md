@@ -22,11 +22,33 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The table below gives every row of the specification from one whole run of `signoff run signoff/nunrc.toml` (RESULTS_RUN). Every figure is from the transistor schematic with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted, and no model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
+The table below gives every row of the specification from one whole run of `signoff run signoff/nunrc.toml` (a run of `.ci/run` in a clean clone of commit c56816f on 2026-12-23). Every figure is from the transistor schematic with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted, and no model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.790 MHz | slow (1.138 MHz at fast) | met, schematic |
+| passband ripple | at most 0.9 dB | 0.536 dB | tt | met, schematic |
+| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -69.5 dB | slow | met, schematic |
+| criterion margin (largest stable R over R) | at least 1.5 | 2.24 | slow | met, schematic |
+| wake-up to 1 % and 20 mV | at most 6 us | 4.30 us | slow | met, schematic |
+| active supply current | at most 3.5 mA | 2.19 mA | tt | met, schematic |
+| power-down current | at most 2 uA | 0.073 uA | tt | met, schematic |
+| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 101.8 uV rms | fast | met, schematic |
+| power-down current at fast, 125 C (stretch) | at most 10 uA | 2.47 uA | fast | met, schematic |
+| passband gain at 200 kHz | -1 to 0.5 dB | -0.63 dB | tt | met, schematic |
+| attenuation at 4 MHz | at least 30 dB | 34.1 dB | fast | met, schematic |
+| op-amp phase margin, reset configuration | at least 55 deg | 56.7 deg | slow | met, schematic |
+| bias loop phase margin | at least 45 deg | 55.3 deg | fast | met, schematic |
+| bias start-up (replica within 10 mV) | at most 1.5 us | 1.25 us | slow | met, schematic |
+| op-amp current start-up (VDDA current within 5 %), project row | at most 1.5 us | 0.84 us | slow | met, schematic |
+| common mode held, R inside the bound | at most 100 mV | 10.2 mV | slow | met, schematic |
+| common mode at a rail, R outside the bound | at most 0.25 V | 0.413 V | fast (0.309 V at slow) | missed, schematic |
+| common mode under mismatch, 16 samples at tt and slow | at most 100 mV | 58.8 mV | slow sample 5 | met, schematic |
+| \|Gmc\| over Goc, project row | at least 3 | 9.09 | fast | met, schematic |
+| model edge agreement | at most 3 % | | | not built |
+| sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
 
-Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The binding rows call for the extracted op-amps. Until the layout exists they are met on the schematic only.
+Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, and the reviews of the plan in `doc/design_review.rst`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB. The binding rows call for the extracted op-amps. Until the layout exists they are met on the schematic only.
 
 ## 2. Pins
 
