@@ -6,8 +6,10 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
+CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
+CROSSING_CORNER := hot_res_high cold_res_low fast_hot_low_supply slow_low_passives fast_high_passives
 
-.PHONY: all setup build test tt clean
+.PHONY: all setup build test tt crossings clean
 
 all: build
 
@@ -27,6 +29,16 @@ test: setup build
 # the whole filter at tt, bench by bench
 tt: setup build
 	for bench in $(TT_BENCH); do $(SIGNOFF) sim signoff/nunrc.toml $$bench --corner tt || exit 1; done
+
+# the specification's crossings, outside CI; results in build/crossings/
+crossings: setup build
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCH); do \
+	    for corner in $(CROSSING_CORNER); do \
+	        $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
+	    done > build/crossings/$$bench.log 2>&1 & \
+	done; wait
+	cat build/crossings/*.log
 
 clean:
 	rm -rf build

@@ -17,7 +17,8 @@ not built).
 
 The status column says what the project's own runs show today. A run
 named there is a bench of ``signoff/nunrc.toml`` (``signoff sim`` or
-``signoff run``) unless it names a test of ``tests/``.
+``signoff run``) unless it names a test of ``tests/``. The crossing runs
+are recorded in ``doc/crossings.rst``.
 
 2. First review
 ===============
@@ -43,8 +44,8 @@ are listed below.
        its body tied to its source, long 1250/4 tail), RU = 35 kOhm
        chosen from the slow-corner Gmc.
      - criterion bench at slow (``|Gmc| R`` = 0.685, margin 2.24); tail
-       conductance table in the op-amp notes. The run at the ss,
-       res-high, 125 C crossing is not made yet (listed).
+       conductance table in the op-amp notes; criterion bench at the ss,
+       res-high, 125 C crossing (margin 4.30, crossing runs).
    * - R2
      - tt: the unloaded replica output and the bias line give two high
        poles, about 2 degrees of margin.
@@ -57,7 +58,8 @@ are listed below.
      - blocker
      - At least 150 MHz in the reset configuration, second pole at least
        three times higher.
-     - opamp_loop and ac benches at every corner; nodal ripple tests in
+     - opamp_loop and ac benches at every corner and at the crossings
+       (ripple at most 0.58 dB, crossing runs); nodal ripple tests in
        ``tests/test_nodal.py`` (the model gives 1.11 dB at 50 MHz, a
        listed miss against the plan's 1.3 dB estimate).
    * - R4
