@@ -5,7 +5,7 @@ powerdown bench
 .option num_threads=1
 .include circuits/nunrc_filter.spice
 .include benches/nunrc_bench.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/rtl/nunrc_wake_cells.spice
 
 * Supplies
