@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_criterion_bench.py  criterion bench helper tests
+# test_criterion_bench.py  criterion bench function tests
 # ------------------------------------------------------------------------------
 import numpy as np
 import pytest
