@@ -33,16 +33,16 @@ XMBP VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=480 L=3 nf=16 as=78.3 ad=69.6 p
 * VBP trim
 * The trim degeneration is kept low so that the trim device stays saturated
 * at the slow corner, where VBP falls to about 0.25 V.
-XMTRIM VBP TRIMG TRIMS VSSA sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ 2.5 kOhm degeneration
-XRTRIM TRIMS VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=5.25
+XMTRIM VBP TRIMG TRIMS VSSA sky130_fd_pr__nfet_01v8 W=80 L=1 nf=8 as=14.5 ad=11.6 ps=102.9 pd=82.32 $ wide, saturated over its 3.0 kOhm degeneration
+XRTRIM TRIMS VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=5.25 $ 3.0 kOhm at tt, trim gm and loop gain
 
 * Mid-supply divider
 XMDIVP DIVH PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ drop near that of XMDIVN
-XRDIVH DIVH TAP VSSA sky130_fd_pr__res_high_po_0p69 L=210
-XRDIVL TAP DIVL VSSA sky130_fd_pr__res_high_po_0p69 L=210
+XRDIVH DIVH TAP VSSA sky130_fd_pr__res_high_po_0p69 L=210 $ 99 kOhm, 9 uA through the divider
+XRDIVL TAP DIVL VSSA sky130_fd_pr__res_high_po_0p69 L=210 $ matches XRDIVH
 XMDIVN DIVL PDB VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drop well below 1 % of the divider
-XCTAPH VDDA TAP sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XCTAPL TAP VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCTAPH VDDA TAP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF, filters supply noise at the tap
+XCTAPL TAP VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ matches XCTAPH, keeps the tap at mid-supply
 
 * Replica op-amp
 * Two op-amp halves share ROUT, which halves the replica mismatch. The load
@@ -58,19 +58,19 @@ XMRCASN ROUT VBNC RSINK VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2
 XMRCASN2 ROUT VBNC RSINK2 VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMRCASN
 XMRSINK RSINK VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ one op-amp sink
 XMRSINK2 RSINK2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ matches XMRSINK
-XRLOAD ROUT TAP VSSA sky130_fd_pr__res_high_po_0p69 L=73
+XRLOAD ROUT TAP VSSA sky130_fd_pr__res_high_po_0p69 L=73 $ one RU, moves the replica pole above the loop crossover
 
 * Error amplifier
 * The pair has a split tail with a resistor between the sources, which sets
 * the loop gain while all 40 uA of tail current can still slew EAOUT.
 XMEAP EAMIR TAP EAP VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ weak inversion, fits 0.81 V inputs
 XMEAN EAOUT ROUT EAN VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMEAP
-XREDEG EAP EAN VSSA sky130_fd_pr__res_high_po_0p69 L=168
+XREDEG EAP EAN VSSA sky130_fd_pr__res_high_po_0p69 L=168 $ 80 kOhm, sets the error amplifier Gm
 XMEALD EAMIR EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=2 nf=4 as=10.44 ad=6.96 ps=73.74 pd=49.16 $ wide, lifts EAMIR towards the trim gate
 XMEALO EAOUT EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=2 nf=4 as=10.44 ad=6.96 ps=73.74 pd=49.16 $ matches XMEALD
-XCCOMP EAOUT VSSA sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCCOMP EAOUT VSSA sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ 3.2 pF, dominant pole, small for start-up slew
 * The bias_loop testbench places its probe across this resistor.
-XRISO EAOUT TRIMG VSSA sky130_fd_pr__res_high_po_0p69 L=4
+XRISO EAOUT TRIMG VSSA sky130_fd_pr__res_high_po_0p69 L=4 $ 2.4 kOhm, probe point, no effect on the loop
 
 * Power-down clamps
 XMOFFREF NREF PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, holds the gate line

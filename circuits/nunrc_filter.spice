@@ -17,13 +17,13 @@ xbias IBIAS PD pdb vbn vbnc vbp vbpc VDDA VSSA nunrc_bias
 * A1 lossy integrator, real pole 0.6265
 * ------------------------------------------------------------------------------
 * RIN is RU less the 1 kOhm source resistance
-xrinp INP  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale}
-xrinn INN  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale}
-xrf1p y1p  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
-xrf1n y1n  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xrinp INP  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale} $ RU less the source, 34 kOhm
+xrinn INN  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale} $ RU less the source, 34 kOhm
+xrf1p y1p  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, DC gain of one
+xrf1n y1n  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, DC gain of one
 * C1 = 7.26 pF
-xc1p  x1n  y1p sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3
-xc1n  x1p  y1n sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3
+xc1p  x1n  y1p sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3 $ C1, real pole at 0.6265 of the edge
+xc1n  x1p  y1n sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3 $ C1, real pole at 0.6265 of the edge
 xs1p  x1n  y1p INT_SHORT VDDA VSSA nunrc_switch
 xs1n  x1p  y1n INT_SHORT VDDA VSSA nunrc_switch
 xa1   x1p  x1n y1p y1n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
@@ -31,18 +31,18 @@ xa1   x1p  x1n y1p y1n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 * ------------------------------------------------------------------------------
 * A2 lossy integrator of the biquad, Q = 1.706
 * ------------------------------------------------------------------------------
-xr1p  y1p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
-xr1n  y1n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xr1p  y1p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
+xr1n  y1n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
 * RQ = 1.706 RU
-xrqp  y2p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale}
-xrqn  y2n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale}
+xrqp  y2p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale} $ RQ = 1.706 RU, sets Q
+xrqn  y2n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale} $ RQ = 1.706 RU, sets Q
 * R4 crossed from A3, the inversion of the Tow-Thomas loop
 * A3's negative output is the macro's OUTP, so the passband gain is +1
-xr4p  OUTP  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
-xr4n  OUTN  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xr4p  OUTP  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, unity loop gain of the biquad
+xr4n  OUTN  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, unity loop gain of the biquad
 * CA = 4.25 pF
-xcap  x2n  y2p sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xcan  x2p  y2n sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xcap  x2n  y2p sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CA, pair at 1.0689 of the edge
+xcan  x2p  y2n sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CA, pair at 1.0689 of the edge
 xs2p  x2n  y2p INT_SHORT VDDA VSSA nunrc_switch
 xs2n  x2p  y2n INT_SHORT VDDA VSSA nunrc_switch
 xa2   x2p  x2n y2p y2n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
@@ -50,11 +50,11 @@ xa2   x2p  x2n y2p y2n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 * ------------------------------------------------------------------------------
 * A3 integrator of the biquad
 * ------------------------------------------------------------------------------
-xr3p  y2p  x3n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
-xr3n  y2n  x3p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale}
+xr3p  y2p  x3n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
+xr3n  y2n  x3p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
 * CB = 4.25 pF
-xcbp  x3n  OUTN sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xcbn  x3p  OUTP sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xcbp  x3n  OUTN sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CB, pair at 1.0689 of the edge
+xcbn  x3p  OUTP sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CB, pair at 1.0689 of the edge
 xs3p  x3n  OUTN INT_SHORT VDDA VSSA nunrc_switch
 xs3n  x3p  OUTP INT_SHORT VDDA VSSA nunrc_switch
 xa3   x3p  x3n OUTN OUTP vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota

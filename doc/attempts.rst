@@ -19,7 +19,7 @@ every op-amp output within 100 mV of VDDA/2. The starting figures were
    input pair bodies were tied to the tail. cm_hold gave 36.1 mV at tt and
    58.2 mV at slow, so the row was met.
 #. The bias loop was retuned for start-up (VBP diode as two folding
-   sources, trim 80/1 with 2.5 kOhm, XREDEG 80 kOhm, XCCOMP 3.2 pF).
+   sources, trim 80/1 with 3.0 kOhm, XREDEG 80 kOhm, XCCOMP 3.2 pF).
    cm_hold gave 47.3 mV at tt and 58.8 mV at slow, which is the present
    design.
 

@@ -22,5 +22,5 @@ the 50 kOhm trim degeneration left the trim device no drain voltage.
 ======
 
 The VBP diode now carries the current of two folding sources (480/3), which
-keeps its pole high. The trim is a wide device (80/1) over only 2.5 kOhm, so
+keeps its pole high. The trim is a wide device (80/1) over only 3.0 kOhm, so
 it stays saturated at VBP = 0.25 V.

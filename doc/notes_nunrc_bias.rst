@@ -34,7 +34,7 @@ well above the loop crossover. The fixed part of the diode current is about four
 of the need, and the trim supplies the rest (68 uA at tt, 52 uA at slow,
 84 uA at fast). Because the trim only adds current, the fixed part must
 stay below the need at every corner. VBP falls to 0.25 V at slow, so the
-trim degeneration is only 2.5 kOhm and the trim device is wide. Note that
+trim degeneration is only 3.0 kOhm and the trim device is wide. Note that
 the trim drain then sits only 7 mV above its saturation voltage at slow.
 
 The error amplifier has a split tail with a resistor between the sources,
@@ -117,7 +117,7 @@ Part                       Value at tt         Use
 =========================  ==================  ==================================
 XRLOAD                     L = 73 um, 34.9 k   replica load to the tap (RU)
 XRDIVH, XRDIVL             L = 210 um, 100 k   mid-supply divider
-XRTRIM                     L = 5.25 um, 2.5 k  trim degeneration
+XRTRIM                     L = 5.25 um, 3.0 k  trim degeneration
 XREDEG                     L = 168 um, 80 k    error-amplifier degeneration
 XRISO                      L = 4 um, 2.4 k     loop probe point
 XCCOMP                     40 x 40 um, 3.2 p   dominant pole
