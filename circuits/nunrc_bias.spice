@@ -47,8 +47,8 @@ XCTAPL TAP VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ matches XCTAPH, keeps the
 * Replica op-amp
 * Two op-amp halves share ROUT, which halves the replica mismatch. The load
 * stays one RU, so an error-amplifier offset moves little current.
-XMRIN RFOLD TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ op-amp input device, body to its source
-XMRIN2 RFOLD2 TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ matches XMRIN
+XMRIN RFOLD TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152.25 ad=146.16 ps=1064.5 pd=1021.9 $ op-amp input device, body to its source
+XMRIN2 RFOLD2 TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152.25 ad=146.16 ps=1064.5 pd=1021.9 $ matches XMRIN
 XMRTAIL RTAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ one op-amp tail
 XMRFOLD RFOLD VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ one op-amp folding source
 XMRFOLD2 RFOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ matches XMRFOLD
@@ -56,8 +56,8 @@ XMRCASP ROUT VBPC RFOLD VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=
 XMRCASP2 ROUT VBPC RFOLD2 VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMRCASP
 XMRCASN ROUT VBNC RSINK VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ one op-amp NMOS cascode
 XMRCASN2 ROUT VBNC RSINK2 VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMRCASN
-XMRSINK RSINK VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ one op-amp sink
-XMRSINK2 RSINK2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ matches XMRSINK
+XMRSINK RSINK VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=300 L=4 nf=12 as=50.75 ad=43.5 ps=354.06 pd=303.48 $ one op-amp sink
+XMRSINK2 RSINK2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=300 L=4 nf=12 as=50.75 ad=43.5 ps=354.06 pd=303.48 $ matches XMRSINK
 XRLOAD ROUT TAP VSSA sky130_fd_pr__res_high_po_0p69 L=73 $ one RU, moves the replica pole above the loop crossover
 
 * Error amplifier

@@ -8,8 +8,8 @@
 * tail about 0.2 V. The tail output conductance at that drain voltage sets Gmc.
 * The pair bodies are tied to TAIL, so the pair must sit in its own p-well
 * over deep n-well in the layout.
-XMINP FOLDN INP TAIL TAIL sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ weak inversion, 3 mS at 125 uA
-XMINN FOLDP INN TAIL TAIL sky130_fd_pr__nfet_01v8 W=1000 L=0.15 nf=50 as=150.8 ad=145 ps=1055 pd=1014 $ matches XMINP
+XMINP FOLDN INP TAIL TAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152.25 ad=146.16 ps=1064.5 pd=1021.9 $ weak inversion, 3 mS at 125 uA, 48 fingers for common centroid
+XMINN FOLDP INN TAIL TAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152.25 ad=146.16 ps=1064.5 pd=1021.9 $ matches XMINP
 XMTAIL TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ long L for low gds at 0.2 V
 
 * Folding sources
@@ -25,8 +25,8 @@ XMCASNP OUTP VBNC SINKP VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2
 XMCASNN OUTN VBNC SINKN VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMCASNP
 
 * Output sinks
-XMSINKP SINKP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ tail L and density, 59 uA
-XMSINKN SINKN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=312 L=4 nf=12 as=52.78 ad=45.24 ps=368.1 pd=315.5 $ matches XMSINKP
+XMSINKP SINKP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=300 L=4 nf=12 as=50.75 ad=43.5 ps=354.06 pd=303.48 $ tail L and finger width, 60 uA
+XMSINKN SINKN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=300 L=4 nf=12 as=50.75 ad=43.5 ps=354.06 pd=303.48 $ matches XMSINKP
 
 * Power-down clamps
 XMOFFBP VBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
@@ -37,8 +37,8 @@ XMOFFBNC VBNC PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps
 * Wire estimates
 Cwoutp OUTP VSSA 20f $ wire estimate
 Cwoutn OUTN VSSA 20f $ wire estimate
-Cwfoldp FOLDP VSSA 10f $ wire estimate
-Cwfoldn FOLDN VSSA 10f $ wire estimate
+Cwfoldp FOLDP VSSA 65f $ wire estimate, drawn folding node
+Cwfoldn FOLDN VSSA 65f $ wire estimate, drawn folding node
 Cwtail TAIL VSSA 15f $ wire estimate
 
 .ends nunrc_ota
