@@ -3,6 +3,7 @@ bias loop bench
 * bias_loop.sp  bias loop gain at the error-amplifier output
 * ------------------------------------------------------------------------------
 .option num_threads=1
+.include circuits/nunrc_values.spice
 .include benches/nunrc_bench.spice
 
 * Supplies and control
@@ -19,22 +20,22 @@ Xbias ibias pd pdb vbn vbnc vbp vbpc vdda 0 nunrc_bias
 
 * Op-amps loading the bias lines
 * Each op-amp is an inverting unity-gain stage from the common-mode source.
-XRI1P cm x1n 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRI1N cm x1p 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRF1P y1p x1n 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRF1N y1n x1p 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XRI1P cm x1n 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRI1N cm x1p 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRF1P y1p x1n 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRF1N y1n x1p 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
 Xa1   x1p x1n y1p y1n vbn vbnc vbp vbpc pd pdb vdda 0 nunrc_ota
 
-XRI2P cm x2n 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRI2N cm x2p 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRF2P y2p x2n 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRF2N y2n x2p 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XRI2P cm x2n 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRI2N cm x2p 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRF2P y2p x2n 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRF2N y2n x2p 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
 Xa2   x2p x2n y2p y2n vbn vbnc vbp vbpc pd pdb vdda 0 nunrc_ota
 
-XRI3P cm x3n 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRI3N cm x3p 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRF3P y3p x3n 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRF3N y3n x3p 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XRI3P cm x3n 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRI3N cm x3p 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRF3P y3p x3n 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRF3N y3n x3p 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
 Xa3   x3p x3n y3p y3n vbn vbnc vbp vbpc pd pdb vdda 0 nunrc_ota
 
 * Loop break

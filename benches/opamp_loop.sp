@@ -3,6 +3,7 @@ opamp loop bench
 * opamp_loop.sp  A1 op-amp loop gain in the reset configuration
 * ------------------------------------------------------------------------------
 .option num_threads=1
+.include circuits/nunrc_values.spice
 .include benches/nunrc_bench.spice
 
 * Supplies and control
@@ -23,8 +24,8 @@ Xa1   xp xn op on vbn vbnc vbp vbpc pd pdb vdda 0 nunrc_ota
 * Source and input resistors
 XRSP  cm sp 0 sky130_fd_pr__res_high_po_0p69 L=1.02
 XRSN  cm sn 0 sky130_fd_pr__res_high_po_0p69 L=1.02
-XRINP sp xn 0 sky130_fd_pr__res_high_po_0p69 L=71.08
-XRINN sn xp 0 sky130_fd_pr__res_high_po_0p69 L=71.08
+XRINP sp xn 0 sky130_fd_pr__res_high_po_0p69 L={rin_l}
+XRINN sn xp 0 sky130_fd_pr__res_high_po_0p69 L={rin_l}
 
 * Loop break
 * Voltage and current injection at both outputs in antiphase, so the
@@ -35,16 +36,16 @@ Iinjp 0 op dc 0 ac 0
 Iinjn 0 on dc 0 ac 0 180
 
 * Feedback with C1 shorted by the reset switch
-XRFP  fp xn 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XRFN  fn xp 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XC1P  xn fp sky130_fd_pr__cap_mim_m3_1 W=60 L=60.3
-XC1N  xp fn sky130_fd_pr__cap_mim_m3_1 W=60 L=60.3
+XRFP  fp xn 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XRFN  fn xp 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XC1P  xn fp sky130_fd_pr__cap_mim_m3_1 W={c1_w} L={c1_l}
+XC1N  xp fn sky130_fd_pr__cap_mim_m3_1 W={c1_w} L={c1_l}
 XS1P  xn fp en vdda 0 nunrc_switch
 XS1N  xp fn en vdda 0 nunrc_switch
 
 * Next stage input and wiring
-XR1P  fp vground 0 sky130_fd_pr__res_high_po_0p69 L=73.21
-XR1N  fn vground 0 sky130_fd_pr__res_high_po_0p69 L=73.21
+XR1P  fp vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
+XR1N  fn vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
 Cwop  fp 0 60f $ wire estimate, A1 output to A2 and C1
 Cwon  fn 0 60f $ wire estimate, A1 output to A2 and C1
 Cwxp  xp 0 30f $ wire estimate, A1 virtual ground

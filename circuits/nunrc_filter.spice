@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * nunrc_filter.spice  third-order Chebyshev active-RC filter top
 * ------------------------------------------------------------------------------
-* Resistors are res_high_po 0.69 um wide, R = 471 Ohm/um x l + 0.52 kOhm at tt.
-* Capacitors are cap_mim_m3_1, 2.0 fF/um2. RU = 35 kOhm, ideal edge 1.00 MHz.
+* The filter values are in nunrc_values.spice, which every bench includes too.
+.include nunrc_values.spice
 * The parameter rscale lengthens every filter resistor together. It is 1 in the
 * product and is raised only by the criterion bench for its outside-bound run.
 
@@ -17,13 +17,12 @@ xbias IBIAS PD pdb vbn vbnc vbp vbpc VDDA VSSA nunrc_bias
 * A1 lossy integrator, real pole 0.6265
 * ------------------------------------------------------------------------------
 * RIN is RU less the 1 kOhm source resistance
-xrinp INP  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale} $ RU less the source, 34 kOhm
-xrinn INN  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={71.08*rscale} $ RU less the source, 34 kOhm
-xrf1p y1p  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, DC gain of one
-xrf1n y1n  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, DC gain of one
-* C1 = 7.26 pF
-xc1p  x1n  y1p sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3 $ C1, real pole at 0.6265 of the edge
-xc1n  x1p  y1n sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3 $ C1, real pole at 0.6265 of the edge
+xrinp INP  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={rin_l*rscale} $ RU less the source, 34 kOhm
+xrinn INN  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={rin_l*rscale} $ RU less the source, 34 kOhm
+xrf1p y1p  x1n VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU, DC gain of one
+xrf1n y1n  x1p VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU, DC gain of one
+xc1p  x1n  y1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} $ C1, real pole at 0.6265 of the edge
+xc1n  x1p  y1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} $ C1, real pole at 0.6265 of the edge
 xs1p  x1n  y1p INT_SHORT VDDA VSSA nunrc_switch
 xs1n  x1p  y1n INT_SHORT VDDA VSSA nunrc_switch
 xa1   x1p  x1n y1p y1n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
@@ -31,18 +30,17 @@ xa1   x1p  x1n y1p y1n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 * ------------------------------------------------------------------------------
 * A2 lossy integrator of the biquad, Q = 1.706
 * ------------------------------------------------------------------------------
-xr1p  y1p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
-xr1n  y1n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
+xr1p  y1p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU
+xr1n  y1n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU
 * RQ = 1.706 RU
-xrqp  y2p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale} $ RQ = 1.706 RU, sets Q
-xrqn  y2n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={125.67*rscale} $ RQ = 1.706 RU, sets Q
+xrqp  y2p  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={rq_l*rscale} $ RQ = 1.706 RU, sets Q
+xrqn  y2n  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={rq_l*rscale} $ RQ = 1.706 RU, sets Q
 * R4 crossed from A3, the inversion of the Tow-Thomas loop
 * A3's negative output is the macro's OUTP, so the passband gain is +1
-xr4p  OUTP  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, unity loop gain of the biquad
-xr4n  OUTN  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU, unity loop gain of the biquad
-* CA = 4.25 pF
-xcap  x2n  y2p sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CA, pair at 1.0689 of the edge
-xcan  x2p  y2n sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CA, pair at 1.0689 of the edge
+xr4p  OUTP  x2n VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU, unity loop gain of the biquad
+xr4n  OUTN  x2p VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU, unity loop gain of the biquad
+xcap  x2n  y2p sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CA, pair at 1.0689 of the edge
+xcan  x2p  y2n sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CA, pair at 1.0689 of the edge
 xs2p  x2n  y2p INT_SHORT VDDA VSSA nunrc_switch
 xs2n  x2p  y2n INT_SHORT VDDA VSSA nunrc_switch
 xa2   x2p  x2n y2p y2n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
@@ -50,11 +48,10 @@ xa2   x2p  x2n y2p y2n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 * ------------------------------------------------------------------------------
 * A3 integrator of the biquad
 * ------------------------------------------------------------------------------
-xr3p  y2p  x3n VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
-xr3n  y2n  x3p VSSA sky130_fd_pr__res_high_po_0p69 l={73.21*rscale} $ RU
-* CB = 4.25 pF
-xcbp  x3n  OUTN sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CB, pair at 1.0689 of the edge
-xcbn  x3p  OUTP sky130_fd_pr__cap_mim_m3_1 w=46 l=46 $ CB, pair at 1.0689 of the edge
+xr3p  y2p  x3n VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU
+xr3n  y2n  x3p VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU
+xcbp  x3n  OUTN sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CB, pair at 1.0689 of the edge
+xcbn  x3p  OUTP sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CB, pair at 1.0689 of the edge
 xs3p  x3n  OUTN INT_SHORT VDDA VSSA nunrc_switch
 xs3n  x3p  OUTP INT_SHORT VDDA VSSA nunrc_switch
 xa3   x3p  x3n OUTN OUTP vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota

@@ -7,12 +7,13 @@ import numpy as np
 from scipy.linalg import eigvals
 from scipy.optimize import brentq
 
+from nunrc import values
+
 # ------------------------------------------------------------------------------
 # Filter values
 # ------------------------------------------------------------------------------
 EDGE_HZ        = 1e6
-RU_NOMINAL     = 35e3
-Q_RATIO        = 1.706             # RQ / RU
+DESIGN_RU      = 35e3              # first estimate of the plan
 REAL_POLE      = 0.6265            # A1 pole over the edge
 PAIR_MAGNITUDE = 1.0689            # biquad pole magnitude over the edge
 ADC_LOAD       = 2e-12             # per side, behind the sampling switch
@@ -34,7 +35,7 @@ class CriterionError(ValueError):
     pass
 
 
-def filter_capacitors(unit_resistance=RU_NOMINAL, edge_hz=EDGE_HZ):
+def filter_capacitors(unit_resistance=DESIGN_RU, edge_hz=EDGE_HZ):
     """Return (C1, CA, CB) in farads for the given unit resistor and edge."""
     omega = 2 * math.pi * edge_hz
     c1 = 1 / (REAL_POLE * omega * unit_resistance)
@@ -42,7 +43,11 @@ def filter_capacitors(unit_resistance=RU_NOMINAL, edge_hz=EDGE_HZ):
     return c1, ca, ca
 
 
-C1, CA, CB = filter_capacitors()
+# as drawn in the netlist, nominal kit values
+_DRAWN     = values.nominal()
+RU_NOMINAL = _DRAWN["ru"]
+Q_RATIO    = _DRAWN["q"]           # RQ / RU
+C1, CA, CB = _DRAWN["c1"], _DRAWN["ca"], _DRAWN["cb"]
 
 
 # ------------------------------------------------------------------------------

@@ -23,7 +23,6 @@ from nunrc.waveform import read_wrdata
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-RU_LENGTH        = 73.21     # um, res_high_po 0.69 um wide, 35 kOhm at tt
 STEP_V           = 0.01      # half span of the Gmc and Goc sweeps
 OUTPUT_CAP       = 0.3e-12   # op-amp output and wiring, per op-amp, estimate
 RELEASE_S        = 0.5e-6    # PD falls
@@ -76,6 +75,7 @@ def preamble(env, title):
     for cell in LEAF_CELLS:
         if cell not in defined:
             lines.append(f".include {root / 'circuits' / (cell + '.spice')}")
+    lines.append(f".include {root / 'circuits' / 'nunrc_values.spice'}")
     lines.append(f".include {root / 'benches' / 'nunrc_bench.spice'}")
     lines.append(".option num_threads=1 reltol=1e-4")
     return "\n".join(lines) + "\n"
@@ -113,11 +113,11 @@ Voutn  outn ocm 0
 
 * corner values of the filter's passives
 Vru    ru 0 1
-Xru    ru 0 0 sky130_fd_pr__res_high_po_0p69 l={RU_LENGTH}
+Xru    ru 0 0 sky130_fd_pr__res_high_po_0p69 l={{ru_l}}
 Vc1    c1 0 dc 0 ac 1
-Xc1    c1 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60.3
+Xc1    c1 0 sky130_fd_pr__cap_mim_m3_1 w={{c1_w}} l={{c1_l}}
 Vca    ca 0 dc 0 ac 1
-Xca    ca 0 sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+Xca    ca 0 sky130_fd_pr__cap_mim_m3_1 w={{cab_w}} l={{cab_l}}
 
 .control
 set wr_singlescale

@@ -7,14 +7,14 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from nunrc import criterion
+from nunrc import criterion, values
 from nunrc.criterion import (CriterionError, boundary_product, growth_time_constant,
                              inside_run_time, ladder_network, largest_stable_r,
                              nunrc_network, outside_run_time, poles, ratio_threshold,
                              required_run_time, resistance_for_growth,
                              slowest_time_constant, stable_gmc_range)
 
-Q = 1.706
+Q = criterion.Q_RATIO
 OUTPUT_CAP = 0.3e-12
 
 
@@ -27,10 +27,20 @@ def closed_form_product():
 # ------------------------------------------------------------------------------
 # NUNRC bound
 # ------------------------------------------------------------------------------
-def test_capacitor_values():
-    assert criterion.C1 == pytest.approx(7.26e-12, rel=1e-3)
-    assert criterion.CA == pytest.approx(4.25e-12, rel=1e-3)
+def test_design_capacitors():
+    c1, ca, cb = criterion.filter_capacitors(35e3)
+    assert c1 == pytest.approx(7.26e-12, rel=1e-3)
+    assert ca == pytest.approx(4.25e-12, rel=1e-3)
+    assert cb == ca
+
+
+def test_drawn_values_from_netlist():
+    drawn = values.read_values()
+    assert criterion.C1 == pytest.approx(2e-15 * drawn["c1_w"] * drawn["c1_l"], rel=1e-12)
+    assert criterion.CA == pytest.approx(2e-15 * drawn["cab_w"] * drawn["cab_l"], rel=1e-12)
     assert criterion.CB == criterion.CA
+    assert criterion.RU_NOMINAL == pytest.approx(471 * drawn["ru_l"] + 520, rel=1e-12)
+    assert criterion.Q_RATIO == pytest.approx((471 * drawn["rq_l"] + 520) / criterion.RU_NOMINAL)
 
 
 def test_boundary_product_at_zero_goc():

@@ -6,7 +6,7 @@ import pytest
 from scipy import signal
 
 from nunrc import nodal
-from nunrc.criterion import C1, CA, Q_RATIO, RU_NOMINAL
+from nunrc.criterion import C1, CA, Q_RATIO, RU_NOMINAL, filter_capacitors
 from nunrc.nodal import OpAmp, estimate, transfer
 
 FREQUENCY = np.geomspace(1e3, 10e6, 801)
@@ -17,12 +17,14 @@ def single_pole(unity_hz, **options):
 
 
 def test_ideal_matches_chebyshev():
+    c1, ca, cb = filter_capacitors(35e3)
+    design = dict(unit_resistance=35e3, c1=c1, ca=ca, cb=cb, q=1.706)
     b, a = signal.cheby1(3, 0.5, 2 * np.pi * 1e6, analog=True)
     _, ideal = signal.freqs(b, a, 2 * np.pi * FREQUENCY)
-    model = nodal.gain_db(FREQUENCY)
+    model = nodal.gain_db(FREQUENCY, **design)
     np.testing.assert_allclose(model, 20 * np.log10(np.abs(ideal)), atol=2e-3)
 
-    result = estimate()
+    result = estimate(**design)
     assert result.edge_hz == pytest.approx(1e6, rel=1e-3)
     assert result.ripple_db == pytest.approx(0.5, abs=2e-3)
 
