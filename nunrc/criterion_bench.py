@@ -31,8 +31,11 @@ INSIDE_MIN_S     = 10e-6
 GROWTH_TARGET_S  = 10e-6
 OUTSIDE_FACTOR   = 1.5       # outside R at least this over the largest stable R
 RUN_LIMIT_S      = 600e-6    # longest transient the bench will start
-INPUT_DIFF_V     = 0.4
-LEAF_CELLS       = ("nunrc_ota", "nunrc_bias", "nunrc_switch")
+INPUT_DIFF_V     = 0.4       # inside run only
+SETTLED_V        = 5e-3      # outside run, largest movement of A3's common mode
+SETTLED_CONSTANTS = 2        # over the last this many growth time constants
+BENCH_CELLS      = ("nunrc_ota", "nunrc_bias")
+SCHEMATIC_CELLS  = ("nunrc_switch",)
 
 
 class BenchError(RuntimeError):
@@ -69,10 +72,13 @@ def preamble(env, title):
     root = pathlib.Path.cwd()
     lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
 
-    # signoff hands over the bench's own cell only, so the other leaf cells
-    # are taken from their schematics
+    # The bench's own cells must come from signoff, so that a drawn cell is
+    # simulated extracted. Only the cells that stay schematic are added here.
     defined = subcircuits(env["netlist"])
-    for cell in LEAF_CELLS:
+    missing = [cell for cell in BENCH_CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"{env['netlist']} holds no {', '.join(missing)}")
+    for cell in SCHEMATIC_CELLS:
         if cell not in defined:
             lines.append(f".include {root / 'circuits' / (cell + '.spice')}")
     lines.append(f".include {root / 'circuits' / 'nunrc_values.spice'}")
@@ -167,7 +173,7 @@ def echoed(log, name):
 # ------------------------------------------------------------------------------
 # Filter transients
 # ------------------------------------------------------------------------------
-def filter_deck(env, name, rscale, stop):
+def filter_deck(env, name, rscale, stop, input_diff):
     vdd = env["vdd"]
     mid = vdd / 2
     root = pathlib.Path.cwd()
@@ -181,8 +187,8 @@ Vshsrc shsrc  0 pwl(0 {vdd} {SHORT_RELEASE_S} {vdd} {SHORT_RELEASE_S + 2e-9} 0)
 Xpd    pdsrc pd vbench 0 bench_edge
 Xsh    shsrc ishort vbench 0 bench_edge
 Vcm    cm 0 {mid}
-Vsrcp  srcp cm {INPUT_DIFF_V / 2}
-Vsrcn  srcn cm {-INPUT_DIFF_V / 2}
+Vsrcp  srcp cm {input_diff / 2}
+Vsrcn  srcn cm {-input_diff / 2}
 Xsrc   srcp srcn inp inn bench_source
 Xibias ibias vbench 0 bench_ibias
 Xdut   inp inn outp outn ibias pd ishort vdda 0 nunrc_filter rscale={rscale}
@@ -201,6 +207,19 @@ wrdata {name}.txt ocm1 ocm2 ocm3
 .endc
 .end
 """
+
+
+def movement(path, span):
+    """Largest excursion of A3's output common mode over the last span seconds."""
+    data = read_wrdata(path)
+    for name in ("time", "ocm3"):
+        if name not in data:
+            raise BenchError(f"{path}: no column {name}")
+    time, ocm3 = data["time"], data["ocm3"]
+    if time[-1] - time[0] < span:
+        raise BenchError(f"{path}: record shorter than {span:.3g} s")
+    tail = ocm3[time >= time[-1] - span]
+    return float(tail.max() - tail.min())
 
 
 def end_values(path, window):
@@ -252,7 +271,7 @@ def main():
     if inside_stop > RUN_LIMIT_S:
         raise BenchError(f"inside run needs {inside_stop:.3g} s, over the bench limit")
     print(f"inside_run_us = {inside_stop * 1e6:.4g}")
-    run_ngspice(folder, "inside", filter_deck(env, "inside", 1.0, inside_stop))
+    run_ngspice(folder, "inside", filter_deck(env, "inside", 1.0, inside_stop, INPUT_DIFF_V))
     held = end_values(folder / "inside.txt", 0.5e-6)
     print(f"hold_ocm_mv = {max(abs(value - mid) for value in held) * 1e3:.4g}")
 
@@ -263,14 +282,25 @@ def main():
         outside = OUTSIDE_FACTOR * bound
     outside = max(outside, OUTSIDE_FACTOR * bound)
     growth = criterion.growth_time_constant(outside, gmc, goc, **values)
-    outside_stop = SHORT_RELEASE_S + criterion.GROWTH_CONSTANTS * growth
-    if outside_stop > RUN_LIMIT_S:
-        raise BenchError(f"outside run needs {outside_stop:.3g} s, over the bench limit")
     rscale = outside / resistance
     print(f"outside_rscale = {rscale:.4g}")
     print(f"growth_us = {growth * 1e6:.4g}")
+
+    # The source sits at its common mode, so no differential output holds A3's
+    # common mode away from a rail. The run is lengthened until that common
+    # mode has settled, and a run that never settles fails.
+    constants = criterion.GROWTH_CONSTANTS
+    while True:
+        outside_stop = SHORT_RELEASE_S + constants * growth
+        if outside_stop > RUN_LIMIT_S:
+            raise BenchError(f"outside run needs {outside_stop:.3g} s to settle, over the bench limit")
+        run_ngspice(folder, "outside", filter_deck(env, "outside", rscale, outside_stop, 0.0))
+        moved = movement(folder / "outside.txt", SETTLED_CONSTANTS * growth)
+        if moved < SETTLED_V:
+            break
+        constants *= 2
     print(f"outside_run_us = {outside_stop * 1e6:.4g}")
-    run_ngspice(folder, "outside", filter_deck(env, "outside", rscale, outside_stop))
+    print(f"outside_moved_mv = {moved * 1e3:.4g}")
     ran = end_values(folder / "outside.txt", 0.2e-6)
     print(f"rail_ocm_v = {min(ran[2], vdd - ran[2]):.4g}")
     print(f"rail_ocm1_v = {min(ran[0], vdd - ran[0]):.4g}")

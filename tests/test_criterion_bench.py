@@ -87,11 +87,54 @@ def test_missing_environment(monkeypatch):
         bench.environment()
 
 
-def test_preamble_adds_only_the_missing_cells(tmp_path):
+def test_preamble_adds_only_the_schematic_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt nunrc_ota a b\n.ends nunrc_ota\n")
+    netlist.write_text(".subckt nunrc_ota a b\n.ends nunrc_ota\n"
+                       ".subckt nunrc_bias a b\n.ends nunrc_bias\n")
     env = {"header": "header.spice", "netlist": str(netlist)}
     text = bench.preamble(env, "title")
-    assert "nunrc_bias.spice" in text
     assert "nunrc_switch.spice" in text
     assert "nunrc_ota.spice" not in text
+    assert "nunrc_bias.spice" not in text
+
+
+@pytest.mark.parametrize("present", ["nunrc_ota", "nunrc_bias"])
+def test_preamble_fails_without_a_bench_cell(tmp_path, present):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {present} a b\n.ends {present}\n")
+    env = {"header": "header.spice", "netlist": str(netlist)}
+    with pytest.raises(bench.BenchError):
+        bench.preamble(env, "title")
+
+
+# ------------------------------------------------------------------------------
+# Outside-run settling
+# ------------------------------------------------------------------------------
+def test_movement_over_the_last_span(tmp_path):
+    time = np.linspace(0, 100e-6, 2001)
+    ocm3 = 1.5 - 0.6 * np.exp(-time / 10e-6)
+    write_wrdata(tmp_path / "run.txt", {"time": time, "ocm3": ocm3})
+    expected = 0.6 * (np.exp(-80e-6 / 10e-6) - np.exp(-100e-6 / 10e-6))
+    assert bench.movement(tmp_path / "run.txt", 20e-6) == pytest.approx(expected, rel=1e-2)
+    assert bench.movement(tmp_path / "run.txt", 20e-6) < bench.SETTLED_V
+    assert bench.movement(tmp_path / "run.txt", 60e-6) > bench.SETTLED_V
+
+
+def test_movement_sees_a_fall_as_well_as_a_rise(tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    write_wrdata(tmp_path / "run.txt", {"time": time, "ocm3": 0.9 - 0.01 * time / 10e-6})
+    assert bench.movement(tmp_path / "run.txt", 5e-6) == pytest.approx(5e-3, rel=2e-2)
+
+
+def test_movement_rejects_a_short_record(tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    write_wrdata(tmp_path / "run.txt", {"time": time, "ocm3": time})
+    with pytest.raises(bench.BenchError):
+        bench.movement(tmp_path / "run.txt", 20e-6)
+
+
+def test_movement_needs_a3(tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    write_wrdata(tmp_path / "run.txt", {"time": time, "ocm1": time})
+    with pytest.raises(bench.BenchError):
+        bench.movement(tmp_path / "run.txt", 5e-6)
