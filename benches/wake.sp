@@ -19,8 +19,13 @@ Vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 Xpd     pdsrc  pd  vbench 0 bench_edge
 Xclk    clksrc clk vbench 0 bench_edge
 
-* COUNT = 16
-Vcounthi counthi 0 {vdd}
+* COUNT, 16 unless a row sets it
+.param count = 16
+Vcount4 count4 0 {vdd*floor(count/16)}
+Vcount3 count3 0 {vdd*(floor(count/8) - 2*floor(count/16))}
+Vcount2 count2 0 {vdd*(floor(count/4) - 2*floor(count/8))}
+Vcount1 count1 0 {vdd*(floor(count/2) - 2*floor(count/4))}
+Vcount0 count0 0 {vdd*(count - 2*floor(count/2))}
 
 * ------------------------------------------------------------------------------
 * Sequencer (Icarus through d_cosim)
@@ -29,7 +34,7 @@ Vcounthi counthi 0 {vdd}
 * sequencer's PD input is held low for the first nanosecond to give it the
 * rising edge that a power-up would.
 Vpowerup  powerup 0 pwl(0 0 1n 0 2n {vdd})
-Atobits   [clk pd powerup counthi 0 0 0 0] [clk_d pd_d powerup_d c4_d c3_d c2_d c1_d c0_d] tobits
+Atobits   [clk pd powerup count4 count3 count2 count1 count0] [clk_d pd_d powerup_d c4_d c3_d c2_d c1_d c0_d] tobits
 Apdseq    [pd_d powerup_d] pdseq_d powerupgate
 
 * Ports follow the module's order, with COUNT most significant bit first.
