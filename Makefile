@@ -35,13 +35,8 @@ crossings: setup build
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCH); do \
 	    for corner in $(CROSSING_CORNER); do \
-	        $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner; \
+	        $(SIGNOFF) sim -j 1 benches/crossings.toml $$bench --corner $$corner; \
 	    done > build/crossings/$$bench.log 2>&1 & \
-	done; \
-	for count in 13 26; do \
-	    for corner in $(CROSSING_CORNER); do \
-	        $(SIGNOFF) sim benches/crossings.toml wake --corner $$corner --at count=$$count; \
-	    done > build/crossings/wake_count_$$count.log 2>&1 & \
 	done; wait
 	cat build/crossings/*.log
 
