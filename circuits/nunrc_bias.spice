@@ -52,8 +52,8 @@ XMRIN2 RFOLD2 TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152
 XMRTAIL RTAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ one op-amp tail
 XMRFOLD RFOLD VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ one op-amp folding source
 XMRFOLD2 RFOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ matches XMRFOLD
-XMRCASP ROUT VBPC RFOLD VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ one op-amp PMOS cascode
-XMRCASP2 ROUT VBPC RFOLD2 VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMRCASP
+XMRCASP ROUT VBPC RFOLD VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ one op-amp PMOS cascode
+XMRCASP2 ROUT VBPC RFOLD2 VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMRCASP
 XMRCASN ROUT VBNC RSINK VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ one op-amp NMOS cascode
 XMRCASN2 ROUT VBNC RSINK2 VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMRCASN
 XMRSINK RSINK VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=300 L=4 nf=12 as=50.75 ad=43.5 ps=354.06 pd=303.48 $ one op-amp sink

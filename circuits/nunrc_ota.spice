@@ -19,10 +19,17 @@ XMFOLDP FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34
 XMFOLDN FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ matches XMFOLDP
 
 * Output cascodes
-XMCASPP OUTP VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ short L for the folding-node pole
-XMCASPN OUTN VBPC FOLDN VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMCASPP
+XMCASPP OUTP VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ L = 0.2 for output resistance at ff, 125 C
+XMCASPN OUTN VBPC FOLDN VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMCASPP
 XMCASNP OUTP VBNC SINKP VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ 60 uA, small drain capacitance
 XMCASNN OUTN VBNC SINKN VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMCASNP
+
+* Cascode bypass
+* The capacitors carry the folding-node current past the PMOS cascodes above
+* the unity-gain frequency, which restores the phase that the longer cascode
+* costs. The bottom plate (c1) is placed on the output.
+XCFFP FOLDP OUTP sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ 0.16 pF, phase margin at slow
+XCFFN FOLDN OUTN sky130_fd_pr__cap_mim_m3_1 W=9 L=9 $ matches XCFFP
 
 * Output sinks
 XMSINKP SINKP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=300 L=4 nf=12 as=50.75 ad=43.5 ps=354.06 pd=303.48 $ tail L and finger width, 60 uA
