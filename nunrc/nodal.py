@@ -26,6 +26,16 @@ class OpAmp:
     output_resistance: float = 0.0
     output_capacitance: float = 0.0
 
+    @classmethod
+    def transconductor(cls, transconductance, output_resistance, **figures):
+        """Op-amp given by its short-circuit transconductance and output resistance.
+
+        This is the form that a folded cascode is measured in, with the
+        outputs held. The DC gain is their product.
+        """
+        return cls(gain=transconductance * output_resistance,
+                   output_resistance=output_resistance, **figures)
+
     @property
     def ideal(self):
         return math.isinf(self.gain) and math.isinf(self.unity_hz)

@@ -88,3 +88,25 @@ def test_output_resistance_and_load():
     assert loaded.edge_hz == pytest.approx(stiff.edge_hz, rel=0.05)
     with pytest.raises(ValueError):
         transfer(1e5, opamps=(OpAmp(output_resistance=1e3),) * 3)
+
+
+def test_transconductor():
+    opamp = OpAmp.transconductor(2.5e-3, 200e3, second_pole_hz=200e6)
+    assert opamp.gain == pytest.approx(500.0)
+    assert opamp.output_resistance == 200e3
+    assert opamp.second_pole_hz == 200e6
+
+
+def test_edge_shift_follows_output_conductance():
+    # at a fixed transconductance the edge falls as the output resistance
+    # nears RU, and hardly moves once it is several RU
+    ideal = estimate().edge_hz
+
+    def shift(output_resistance):
+        opamp = OpAmp.transconductor(2.5e-3, output_resistance, input_capacitance=1.6e-12)
+        return estimate((opamp,) * 3).edge_hz / ideal - 1
+
+    shifts = [shift(r) for r in (1e9, 350e3, 120e3, 50e3)]
+    assert np.all(np.diff(shifts) < 0)
+    assert shifts[1] - shifts[0] > -0.01
+    assert shifts[3] - shifts[0] < -0.03
