@@ -27,7 +27,7 @@ XMPBNC VBNC PMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 as=4.64 ad=2.32
 * Bias line diodes
 XMBN VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ same as one op-amp tail, 250 uA
 XMBNC VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ narrow, lifts VBNC above the sink saturation voltage
-XMBPC VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ narrow, keeps the folding sources saturated
+XMBPC VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.85 L=0.3 as=0.2465 ad=0.2465 ps=2.28 pd=2.28 $ short and narrow, folding-source margin flat over corners
 XMBP VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=480 L=3 nf=16 as=78.3 ad=69.6 ps=545.2 pd=484.6 $ two folding sources, keeps the VBP pole high
 
 * VBP trim
