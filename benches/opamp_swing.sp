@@ -1,0 +1,69 @@
+opamp swing bench
+* ------------------------------------------------------------------------------
+* opamp_swing.sp  op-amp differential gain against a raised output level
+* ------------------------------------------------------------------------------
+.option num_threads=1
+.include benches/nunrc_bench.spice
+
+* Supplies and control
+Vdd   vdda 0 {vdd}
+Vbs   vbench 0 {vdd}
+Vpd   pd 0 0
+
+* Bench IBIAS mirror
+Xibias ibias vbench 0 bench_ibias
+
+* Device under test
+Xbias ibias pd pdb vbn vbnc vbp vbpc vdda 0 nunrc_bias
+Xota  inp inn outp outn vbn vbnc vbp vbpc pd pdb vdda 0 nunrc_ota
+
+* Inputs at mid-supply
+Vicm  icm 0 {vdd/2}
+Vinp  inp icm 0
+Vinn  inn icm 0
+
+* Outputs held together at the swept level
+Vocm  ocm 0 {vdd/2}
+Vop   outp ocm 0
+Von   outn ocm 0
+
+.dc Vocm {vdd/2} {vdd - 0.05} 5m
+
+.control
+* transconductance, outputs held
+alter vinp dc = 1m
+alter vinn dc = -1m
+run
+alter vinp dc = -1m
+alter vinn dc = 1m
+run
+alter vinp dc = 0
+alter vinn dc = 0
+
+* output conductance, inputs held
+alter vop dc = 1m
+alter von dc = -1m
+run
+alter vop dc = -1m
+alter von dc = 1m
+run
+
+let gm = (dc1.i(vop) - dc2.i(vop))/2e-3
+let gout = -(dc3.i(vop) - dc4.i(vop))/2e-3
+let gain_db = db(gm/gout)
+let mid_gain_db = gain_db[0]
+let half_db = mid_gain_db - 6.0206
+let half_level = -1
+meas dc half_level when gain_db = $&half_db fall = 1
+if half_level > 0
+  let vdd_v = v(vdda)[0]
+  let below_v = vdd_v - half_level
+  echo "mid_gain_db = $&mid_gain_db"
+  echo "half_gain_v = $&half_level"
+  echo "half_gain_below_vdd_v = $&below_v"
+else
+  echo "opamp_swing: the gain never falls to half"
+  quit 1
+end
+.endc
+.end
