@@ -23,8 +23,23 @@ Each PMOS folding source carries the pair current of its side plus 59 uA
 for the output branch. The output common-mode error under mismatch is set
 by the output current balance of each op-amp against the replica, and the
 folding sources dominate it. They are long (L = 3 um) and large for that
-reason. The NMOS sinks copy the tail geometry (L = 4 um, same current per
-finger), so their ratio to the tail holds over corners.
+reason. The NMOS sinks copy the tail geometry (L = 4 um, 25 um fingers), so
+their ratio to the tail holds over corners.
+
+The output resistance is set by the PMOS side, where the folding node is
+loaded by the drain conductance of the minimum-length pair. The PMOS
+cascodes are 0.2 um long so that their intrinsic gain, and with it the
+output resistance, stays high at ff, 125 C. The op-amps' output conductance
+acts on the filter like a loss on every integrator, so it sets how far the
+op-amps lower the passband edge and how much that shift depends on process
+(section 4.3). A MIM capacitor from each folding node to its output carries
+the signal current past the cascode above the unity-gain frequency and
+recovers the phase margin that the longer cascode costs.
+
+VBPC comes from the diode XMBPC in nunrc_bias at 20 uA. It is short and
+narrow, so its threshold and overdrive track those of the cascodes and the
+folding sources keep a nearly constant margin above saturation at every
+corner (section 6).
 
 In power-down nunrc_bias pulls the PMOS gate lines to VDDA and the NMOS gate
 lines to VSSA, and four minimum clamps in each op-amp hold its own gate
@@ -61,20 +76,63 @@ transistor is nfet_01v8 or pfet_01v8, and widths are totals over fingers.
 ==========================  ====  ===========  ==  ========  ===================================
 Device                      Type  W/L (um)     nf  I (uA)    Reason for size
 ==========================  ====  ===========  ==  ========  ===================================
-XMINP, XMINN                nfet  1000/0.15    50  122       VGS 0.605 V at slow, 3.15 mS at tt
-XMTAIL                      nfet  1250/4       50  243       low output conductance at 0.2 V
-XMFOLDP, XMFOLDN            pfet  240/3        8   181       output current matching
-XMCASPP, XMCASPN            pfet  40/0.15      4   59        folding-node pole
-XMCASNP, XMCASNN            nfet  20/0.5       2   59        small output capacitance
-XMSINKP, XMSINKN            nfet  312/4        12  59        tail geometry, tracks the tail
+XMINP, XMINN                nfet  1008/0.15    48  122       VGS 0.602 V at slow, 3.17 mS at tt
+XMTAIL                      nfet  1250/4       50  244       low output conductance at 0.2 V
+XMFOLDP, XMFOLDN            pfet  240/3        8   178       output current matching
+XMCASPP, XMCASPN            pfet  40/0.2       4   57        output resistance at ff, 125 C
+XMCASNP, XMCASNN            nfet  20/0.5       2   57        small output capacitance
+XMSINKP, XMSINKN            nfet  300/4        12  57        tail geometry, tracks the tail
 XMOFFBP, XMOFFBPC           pfet  1/0.15       1   0         holds a gate line in power-down
 XMOFFBN, XMOFFBNC           nfet  1/0.15       1   0         holds a gate line in power-down
 ==========================  ====  ===========  ==  ========  ===================================
 
+The capacitors are cap_mim_m3_1. The bottom plate (c1) of each bypass
+capacitor is placed on the output, so that its parasitic loads the output
+and not the folding node.
+
+==========================  ============  =========  ==================================
+Device                      W/L (um)      C (pF)     Reason for size
+==========================  ============  =========  ==================================
+XCFFP, XCFFN                9/9           0.16       phase margin at slow
+==========================  ============  =========  ==================================
+
 4. Measured figures
 ===================
 
-4.1 Loop gain
+4.1 Small-signal figures
+------------------------
+
+The figures below come from ``signoff sim signoff/nunrc.toml opamp_figures``
+(``benches/crossings.toml`` for the crossings). One op-amp is biased by
+nunrc_bias with its inputs and outputs held at VDDA/2, the filter's
+operating point. gm is the short-circuit transconductance per side, Rout
+the output resistance per side and the gain their product. Cin and Cout are
+the input and output capacitances of the half circuit at 10 MHz, and the gm
+pole is the single pole that gives the transconductance's phase at
+100 MHz. The first columns are for the op-amp before this change (L = 0.15
+cascodes, XMBPC 4/1, commit 114ea96).
+
+===================  =======  =========  =========  =========  =========  ========  =========
+Corner               gm (mS)  Rout (k)   Rout (k)   Gain (dB)  Gain (dB)  Cin (fF)  gm pole
+                              before     after      before     after      after     (MHz)
+===================  =======  =========  =========  =========  =========  ========  =========
+tt                   2.84     86.6       343        47.8       59.8       1673      197
+slow                 3.12     122        406        51.6       62.0       1654      205
+fast                 2.49     51.8       238        42.0       55.5       1699      187
+hot_res_high         2.10     121        357        48.1       57.5       1580      160
+cold_res_low         3.11     56.3       266        44.8       58.4       1624      233
+fast_hot_low_supply  2.33     42.2       203        39.6       53.5       1675      180
+slow_low_passives    3.12     122        406        51.6       62.0       1655      202
+fast_high_passives   2.48     51.8       239        42.0       55.5       1699      192
+===================  =======  =========  =========  =========  =========  ========  =========
+
+The input capacitance is mostly the pair's gate capacitance and lies
+between 0.34 and 0.46 times CA at every corner. A minimum-length PMOS cascode has an
+intrinsic gain (gm/gds) of 5.0 at ff, 125 C against 10.2 at ss, -40 C,
+which made the output resistance fall by 2.3 times from slow to fast. At
+L = 0.2 um it is 22.5 at fast and 38.0 at slow.
+
+4.2 Loop gain
 -------------
 
 The loop figures come from ``signoff sim signoff/nunrc.toml opamp_loop``
@@ -84,20 +142,71 @@ next stage's RU to mid-supply), broken at both outputs in antiphase.
 The dc gain is that of the loop. With C1 shorted the feedback factor is
 close to one, so it is also the op-amp gain with the filter load.
 
-======  ========  =========  ============  ==========
-Corner  PM (deg)  UGF (MHz)  Loop dc (dB)  Output CM
-======  ========  =========  ============  ==========
-tt      59.6      221        32.3          0.899 V
-slow    56.7      244        33.8          0.807 V
-fast    63.0      189        29.5          0.990 V
-======  ========  =========  ============  ==========
+===================  ========  =========  ============  ==========
+Corner               PM (deg)  UGF (MHz)  Loop dc (dB)  Output CM
+===================  ========  =========  ============  ==========
+tt                   62.8      194        33.5          0.899 V
+slow                 61.0      210        34.6          0.807 V
+fast                 65.0      172        31.4          0.990 V
+hot_res_high         62.6      147        32.2          0.808 V
+cold_res_low         62.3      225        32.8          0.989 V
+fast_hot_low_supply  65.7      162        30.7          0.809 V
+slow_low_passives    59.9      212        32.1          0.808 V
+fast_high_passives   66.6      171        33.8          0.989 V
+===================  ========  =========  ============  ==========
 
-Note that the fast-corner gain is below the 32 dB budget. The load (RIN and
-the next stage's RU in parallel, about 14 kOhm per side at fast) limits it,
-and the longer PMOS cascodes that would raise it cost the slow-corner phase
-margin.
+The longer cascodes alone (without XCFF) lowered the phase margin at slow
+from 55.5 to 52.5 degrees, because the cascode's own drain conductance no
+longer helps to hold the folding node down. The bypass capacitors give it
+back with margin. Note that the unity-gain frequency at hot_res_high is
+147 MHz, slightly below the plan's 150 MHz for A1 and A2, and that the loop
+gain at fast_hot_low_supply is below the 32 dB budget because the filter
+load, not the op-amp, limits it.
 
-4.2 Common-mode transconductance
+4.3 Passband-edge shift
+-----------------------
+
+The table gives the filter's passband edge from ``signoff sim
+signoff/nunrc.toml ac`` and the crossing configuration, before and after
+this change, and the shift against the edge with ideal op-amps. The ideal
+edge is that of ``nunrc.nodal`` at the corner's res_high_po and MIM values,
+and a scratch ac run with ideal amplifiers in place of nunrc_ota agreed with
+it within 0.06 %. The model column is ``nunrc.nodal`` fed with the figures
+of section 4.1 (``OpAmp.transconductor``, wire estimates added to Cin and
+Cout). Gout R is RU over Rout.
+
+===================  =========  ========  ========  =========  ========  ========  ========  ========
+Corner               Ideal      Edge      Shift     Gout R     Edge      Shift     Model     Gout R
+                     (MHz)      before    before    before     after     after     after     after
+===================  =========  ========  ========  =========  ========  ========  ========  ========
+tt                   0.9979     0.9530    -4.50 %   0.40       0.9712    -2.67 %   -2.60 %   0.10
+slow                 0.8191     0.7902    -3.53 %   0.31       0.7993    -2.42 %   -2.27 %   0.09
+fast                 1.2245     1.1386    -7.01 %   0.62       1.1837    -3.33 %   -3.20 %   0.13
+hot_res_high         0.7507     0.7149    -4.77 %   0.34       0.7260    -3.29 %   -3.26 %   0.12
+cold_res_low         1.3359     1.2599    -5.69 %   0.52       1.2978    -2.85 %   -2.72 %   0.11
+fast_hot_low_supply  1.2245     1.1226    -8.32 %   0.76       1.1793    -3.69 %   -3.59 %   0.16
+slow_low_passives    1.3791     1.3248    -3.94 %   0.23       1.3409    -2.77 %   -2.54 %   0.07
+fast_high_passives   0.7272     0.6792    -6.60 %   0.83       0.7056    -2.97 %   -2.90 %   0.18
+===================  =========  ========  ========  =========  ========  ========  ========  ========
+
+Before the change the model put the shift at -6.16 % at fast_high_passives
+and -3.44 % at slow_low_passives, and with Rout made infinite at -2.13 %
+and -2.16 %. Taking Cin, Cout or the gm pole from slow_low_passives moved
+the first figure by less than 0.05 %, so the process dependence came from
+the output conductance, which was 0.83 of
+the filter's unit conductance at ff, 125 C with high passives and 0.23 at
+ss, -40 C with low passives. The reset-configuration loop gain hid it,
+because gm RU is higher at the first crossing and balances the lower
+output resistance at DC. More IBIAS raises gm and the output conductance
+together, so it did not move the edge either.
+
+The two extreme crossings now differ by 0.20 % (ac bench), and the shift
+lies between -2.42 % and -3.69 % at every corner and crossing. The
+remaining spread follows gm RU (75 at fast_hot_low_supply, 119 at slow).
+The input capacitance raises the edge by 0.9 to 1.7 % in the model,
+because its excess phase raises the biquad Q, and the ripple is now 0.57 to 0.63 dB.
+
+4.4 Common-mode transconductance
 --------------------------------
 
 Gmc, Goc and \|Gmc\| R come from ``signoff sim signoff/nunrc.toml criterion``,
@@ -105,19 +214,19 @@ with R the corner value of RU. The pair VGS, tail voltage and pair gm were
 taken from a scratch operating point of one op-amp biased by nunrc_bias,
 with both inputs and both outputs held at VDDA/2.
 
-======  ==========  ==========  ============  =========  =======  =======  ========
-Corner  Gmc (uA/V)  Goc (uA/V)  -Gmc/Goc      -Gmc R     gm (mS)  VGS (V)  Tail (V)
-======  ==========  ==========  ============  =========  =======  =======  ========
-tt      -9.16       0.72        12.6          0.32       3.15     0.508    0.392
-slow    -17.98      0.83        21.6          0.69       3.43     0.605    0.205
-fast    -6.55       0.72        9.1           0.21       2.83     0.392    0.598
-======  ==========  ==========  ============  =========  =======  =======  ========
+======  ==========  ==========  ============  =========  =======  =======  =======  ========
+Corner  Gmc (uA/V)  Goc (uA/V)  -Gmc/Goc      -Gmc R     Margin   gm (mS)  VGS (V)  Tail (V)
+======  ==========  ==========  ============  =========  =======  =======  =======  ========
+tt      -9.03       0.55        16.4          0.32       5.01     3.17     0.503    0.397
+slow    -17.53      0.54        32.7          0.67       2.23     3.44     0.602    0.208
+fast    -6.47       0.67        9.7           0.21       8.38     2.87     0.380    0.610
+======  ==========  ==========  ============  =========  =======  =======  =======  ========
 
-The same runs give a standing output current at mid-supply of -0.10 uA
-(tt), -0.19 uA (slow) and +0.01 uA (fast), which is the residual of the
+The same runs give a standing output current at mid-supply of -0.09 uA
+(tt), -0.18 uA (slow) and +0.01 uA (fast), which is the residual of the
 bias loop.
 
-4.3 Output common mode under mismatch
+4.5 Output common mode under mismatch
 -------------------------------------
 
 The mismatch figures come from ``signoff sim signoff/nunrc.toml cm_hold``
@@ -127,8 +236,8 @@ VDDA/2 for every op-amp output.
 ======  ==============  ======================================
 Corner  Worst (mV)      Sigma per op-amp, A1 / A2 / A3 (mV)
 ======  ==============  ======================================
-tt      47.3            14.7 / 18.2 / 22.0
-slow    58.8            13.4 / 18.7 / 28.6
+tt      38.3            13.2 / 19.3 / 16.0
+slow    57.7            11.4 / 19.6 / 25.0
 ======  ==============  ======================================
 
 5. Tail output conductance
@@ -153,16 +262,70 @@ VDS (V)   ID (uA)   gds (uA/V)
 0.400     234.6     21.2
 ========  ========  ===========
 
-6. Common-mode runaway outside the bound
+6. Upper output swing
+=====================
+
+The upper swing is limited by the folding source and the PMOS cascode in
+series, so the output can rise to VDDA less both saturation voltages and
+the margin that VBPC leaves on the folding source. The folding source's
+saturation voltage is 0.27 V at ff, 125 C, and its size is tied to the VBP
+diode of nunrc_bias. The old VBPC diode (4/1) left the folding source 0.38 V
+above saturation at fast but only 0.19 V at slow, and the higher threshold
+of the 0.2 um cascode would have brought the slow figure to 0.11 V. The
+0.85/0.3 diode tracks the cascode and leaves 0.11 to 0.13 V at every corner.
+The table gives the folding source's VSD less its saturation voltage from a
+scratch operating point with inputs and outputs at VDDA/2.
+
+===================  ======  =======  ===========
+Corner               Before  After    VBPC after
+===================  ======  =======  ===========
+tt                   0.265   0.121    0.459 V
+slow                 0.188   0.113    0.173 V
+fast                 0.380   0.127    0.802 V
+hot_res_high         0.255   0.131    0.358 V
+cold_res_low         0.291   0.115    0.608 V
+fast_hot_low_supply  0.354   0.122    0.450 V
+slow_low_passives    0.188   0.113    0.173 V
+fast_high_passives   0.380   0.127    0.802 V
+===================  ======  =======  ===========
+
+``signoff sim signoff/nunrc.toml opamp_swing`` holds both outputs at a
+common level swept up from VDDA/2 with the inputs at VDDA/2, and gives the
+level at which the differential gain has fallen 6 dB from its mid-supply
+value. The swing before this change was measured with the same bench on
+the circuits of commit 114ea96.
+
+===================  ============  ============  ============
+Corner               Before (V)    After (V)     After, below VDDA
+===================  ============  ============  ============
+tt                   1.247         1.294         0.506 V
+slow                 1.168         1.164         0.456 V
+fast                 1.274         1.421         0.559 V
+fast_hot_low_supply  0.930         1.076         0.544 V
+fast_high_passives   1.274         1.421         0.559 V
+===================  ============  ============  ============
+
+Because the gain at mid-supply is now 13 dB higher, the half-gain level is
+a stricter test than before. At fast the gain falls below 36 dB from
+1.28 V before and from 1.53 V after.
+
+7. Common-mode runaway outside the bound
 ========================================
 
 With every filter resistor scaled beyond the stable bound, the criterion
-bench drives the common mode towards a rail. The output common mode of the
-filter stops at 0.348 V (tt), 0.309 V (slow) and 0.413 V (fast), against
-the 0.25 V row. At the end of the tt run A2's outputs sit at 1.28 V, where
-its folding sources and PMOS cascodes run out of headroom, and A3's
-outputs sit at 0.55 V and 0.15 V because the filter still imposes the
-0.4 V differential input. A3's common mode can therefore reach the row
-only if its lower output comes within 50 mV of VSSA. Halving the
-output-branch current brought the tt figure only to 0.303 V and cost about
-28 % of the unity-gain frequency (138 MHz at fast), so it was not kept.
+bench drives the common mode towards a rail. ``signoff sim
+signoff/nunrc.toml criterion`` gives a distance of 0.343 V (tt), 0.306 V
+(slow) and 0.402 V (fast) against the 0.25 V row. Its outside run still has
+the 0.4 V differential input, and at fast A3's common mode runs down to
+0.40 V while A2's stops at 1.38 V.
+
+A scratch copy of the fast outside run with the source at its common mode
+(rscale of the bench, 14 growth constants) sends A3's common mode up. It
+stopped at 1.553 V before this change and at 1.617 V after, 0.363 V below
+VDDA. There A3's cascodes are in the linear region (VSD 0.05 V) and the folding
+sources still have 0.31 V against their 0.27 V saturation voltage. The output cannot come within 0.25 V of VDDA at
+ff, 125 C while the folding source needs 0.27 V and the cascode about 0.1 V,
+so the row needs folding sources (and the VBP diode) of lower saturation
+voltage. Halving the output-branch current brought the tt figure only to
+0.303 V and cost about 28 % of the unity-gain frequency (138 MHz at fast),
+so it was not kept.
