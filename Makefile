@@ -9,7 +9,7 @@ TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
 CROSSING_CORNER := hot_res_high cold_res_low fast_hot_low_supply slow_low_passives fast_high_passives
 
-.PHONY: all setup build test tt crossings clean
+.PHONY: all setup build test tt crossings layout clean
 
 all: build
 
@@ -42,6 +42,14 @@ crossings: setup build
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn op-amp and bias block
+# ------------------------------------------------------------------------------
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) layout/nunrc_core.py build/gds
 
 # ------------------------------------------------------------------------------
 # Wake sequencer RTL and synthesis

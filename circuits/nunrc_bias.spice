@@ -83,12 +83,4 @@ XMOFFBP VBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=
 XMOFFBPC VBPC PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, holds the gate line
 XMOFFEAM EAMIR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, holds the gate line
 
-* Wire estimates
-Cwvbn VBN VSSA 200f $ wire estimate, line to three op-amps
-Cwvbnc VBNC VSSA 150f $ wire estimate, line to three op-amps
-Cwvbp VBP VSSA 150f $ wire estimate, line to three op-amps
-Cwvbpc VBPC VSSA 150f $ wire estimate, line to three op-amps
-Cwrout ROUT VSSA 20f $ wire estimate
-Cwtap TAP VSSA 30f $ wire estimate
-
 .ends nunrc_bias

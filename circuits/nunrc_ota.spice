@@ -34,11 +34,4 @@ XMOFFBPC VBPC PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 p
 XMOFFBN VBN PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
 XMOFFBNC VBNC PD VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum, only holds the gate line
 
-* Wire estimates
-Cwoutp OUTP VSSA 20f $ wire estimate
-Cwoutn OUTN VSSA 20f $ wire estimate
-Cwfoldp FOLDP VSSA 65f $ wire estimate, drawn folding node
-Cwfoldn FOLDN VSSA 65f $ wire estimate, drawn folding node
-Cwtail TAIL VSSA 15f $ wire estimate
-
 .ends nunrc_ota
