@@ -95,6 +95,15 @@ OTA_PORTS  = "INP INN OUTP OUTN VBN VBNC VBP VBPC PD PDB VDDA VSSA"
 BIAS_PORTS = "IBIAS PD PDB VBN VBNC VBP VBPC VDDA VSSA"
 BIAS_PROBES = "TAP ROUT EAOUT TRIMG"
 
+# Quiet strips reach first metal only at the end of the diffusion, to keep the folding nodes light.
+# A drain ("end") is contacted only there and carries its few uA in the diffusion; a source ("li")
+# keeps li along the strip for the pair's degeneration.
+OTA_QUIET  = {"FOLDP": "end", "FOLDN": "end", "TAIL": "li"}
+BIAS_QUIET = {"RFOLD": "end", "RFOLD2": "end", "RTAIL": "li"}
+# spines nearest the rows
+OTA_NEAR   = ("FOLDP", "VDDA", "FOLDN", "TAIL")
+BIAS_NEAR  = ("RFOLD", "VDDA", "RFOLD2", "RTAIL")
+
 
 def table(text):
     rows = {}
@@ -189,17 +198,19 @@ class Sheet:
     def count(self, device, width):
         self.drawn[device["name"]] = self.drawn.get(device["name"], 0) + width
 
-    def contacted_strip(self, layer, x, y, width, height, top):
+    def contacted_strip(self, layer, x, y, width, height, top, metal_from=None, contact_from=None):
         # diffusion or tap column: licon, li, mcon, then first metal up to top
+        metal_from = y if metal_from is None else metal_from
+        contact_from = y if contact_from is None else contact_from
         self.box(layer, x, y, x + width, y + height)
         cx = x + width // 2
-        licon = cuts(y, y + height, 170, 340, 60 if layer == "diff" else 120)
+        licon = cuts(contact_from, y + height, 170, 340, 60 if layer == "diff" else 120)
         for cy in licon:
             self.cut("licon", cx - 85, cy, 170)
-        self.box("li", cx - 85, min(licon[0] - 80, y), cx + 85, max(licon[-1] + 250, y + height))
-        for cy in cuts(y, y + height, 170, 360, 65):
+        self.box("li", cx - 85, min(licon[0] - 80, contact_from), cx + 85, max(licon[-1] + 250, y + height))
+        for cy in cuts(metal_from, y + height, 170, 360, 65):
             self.cut("mcon", cx - 85, cy, 170)
-        self.box("m1", cx - 130, y, cx + 130, top)
+        self.box("m1", cx - 130, metal_from, cx + 130, top)
         return cx
 
 
@@ -231,16 +242,26 @@ def mix(devices, pattern, split=1):
                 w=nm(first["w"] / first["nf"] / split), l=nm(first["l"]))
 
 
-def row_nets(body, diffusions):
+def row_nets(body, diffusions, quiet):
     up, down = [body], []
     for diffusion in diffusions:
-        up += [net for net in diffusion["strips"] if net not in up]
-        down += [net for net in diffusion["gates"] if net not in down]
-    return up, down
+        for net in diffusion["strips"]:
+            up += [] if net in up else [net]
+        for net in diffusion["gates"]:
+            down += [] if net in down else [net]
+    # an empty track on each side of a quiet drain
+    spaced = []
+    for net in up:
+        if quiet.get(net) == "end":
+            spaced += [None] if spaced and spaced[-1] is not None else []
+            spaced += [net, None]
+        else:
+            spaced.append(net)
+    return spaced, down
 
 
-def row_frame(kind, body, diffusions, y0):
-    up, down = row_nets(body, diffusions)
+def row_frame(kind, body, diffusions, y0, quiet):
+    up, down = row_nets(body, diffusions, quiet)
     wmax = max(diffusion["w"] for diffusion in diffusions)
     # a p-diffusion needs 0.235 um to a poly contact, an n-diffusion 0.19 um
     bar = y0 - 110 if kind == "n" else y0 - 155
@@ -248,14 +269,14 @@ def row_frame(kind, body, diffusions, y0):
     high_tap = y0 + wmax + 400
     return dict(
         up=up, down=down, wmax=wmax, bar=bar, low_tap=low_tap, high_tap=high_tap,
-        up_y={net: high_tap + TAP + 400 + k * TRACK_PITCH + TRACK // 2 for k, net in enumerate(up)},
+        up_y={net: high_tap + TAP + 400 + k * TRACK_PITCH + TRACK // 2 for k, net in enumerate(up) if net},
         down_y={net: low_tap - 300 - k * TRACK_PITCH - TRACK // 2 for k, net in enumerate(down)},
         bottom=low_tap - 300 - len(down) * TRACK_PITCH + 300,
         top=high_tap + TAP + 400 + len(up) * TRACK_PITCH - 300)
 
 
-def mos_row(sheet, kind, body, diffusions, x0, y0):
-    frame = row_frame(kind, body, diffusions, y0)
+def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
+    frame = row_frame(kind, body, diffusions, y0, quiet)
     up_y, down_y, bar = frame["up_y"], frame["down_y"], frame["bar"]
     low_tap, high_tap = frame["low_tap"], frame["high_tap"]
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
@@ -271,7 +292,10 @@ def mos_row(sheet, kind, body, diffusions, x0, y0):
 
         # source and drain strips
         for k, net in enumerate(diffusion["strips"]):
-            cx = sheet.contacted_strip("diff", x + k * pitch, y0, STRIP, w, up_y[net] + TRACK // 2)
+            metal_from = y0 + w - 700 if net in quiet else y0
+            contact_from = metal_from if quiet.get(net) == "end" else y0
+            cx = sheet.contacted_strip("diff", x + k * pitch, y0, STRIP, w, up_y[net] + TRACK // 2,
+                                       metal_from, contact_from)
             sheet.via1(cx, up_y[net])
 
         # gates and their bars
@@ -324,22 +348,22 @@ def mos_row(sheet, kind, body, diffusions, x0, y0):
     return x_right, frame["bottom"], frame["top"]
 
 
-def stack_rows(sheet, rows, x0, y):
+def stack_rows(sheet, rows, x0, y, quiet={}):
     # rows: (kind, body, diffusions); y is the bottom of the first row
     x_right, bottom = x0, y
     for kind, body, diffusions in rows:
-        y0 = y + y - row_frame(kind, body, diffusions, y)["bottom"]
-        right, low, top = mos_row(sheet, kind, body, diffusions, x0, y0)
+        y0 = y + y - row_frame(kind, body, diffusions, y, quiet)["bottom"]
+        right, low, top = mos_row(sheet, kind, body, diffusions, x0, y0, quiet)
         x_right = max(x_right, right)
         y = top + ROW_GAP
     return x_right, bottom, y - ROW_GAP
 
 
-def deep_well_rows(sheet, body, rows, x0, y, ring_net):
+def deep_well_rows(sheet, body, rows, x0, y, ring_net, quiet={}):
     # rows in a p-well over deep n-well, ringed by n-well tapped to ring_net
     left = x0 + DNW_MARGIN
     right, low, top = stack_rows(sheet, [("n", body, diffusions) for diffusions in rows],
-                                 left, y + 400 + DNW_MARGIN)
+                                 left, y + 400 + DNW_MARGIN, quiet)
     well = (x0 + 400, y + 400, right + DNW_MARGIN, top + DNW_MARGIN)
     sheet.box("dnwell", *well)
     ring = db.Region(db.Box(well[0] - 400, well[1] - 400, well[2] + 400, well[3] + 400))
@@ -462,12 +486,11 @@ def cap_block(sheet, caps, x0, y):
 # ------------------------------------------------------------------------------
 # Spines, ports and the cell
 # ------------------------------------------------------------------------------
-def finish(sheet, labels):
-    nets = []
-    for net, y, x_right in sheet.tracks:
+def finish(sheet, labels, near):
+    nets = list(near)
+    for net, y, x_right in sorted(sheet.tracks, key=lambda track: (track[0] not in labels, track[0])):
         if net not in nets:
             nets.append(net)
-    nets.sort(key=lambda net: (net not in labels, labels.index(net) if net in labels else 0, net))
     spine_x = {net: -2000 - k * SPINE_PITCH for k, net in enumerate(nets)}
     for net in nets:
         ys = [y for name, y, x_right in sheet.tracks if name == net]
@@ -505,14 +528,14 @@ def ota(layout):
     right, low, y = deep_well_rows(sheet, "TAIL", [
         [mix(pair, "A" * 6 + "B" * 12 + "A" * 6)],
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
-    ], 0, y + ROW_GAP, "VDDA")
+    ], 0, y + ROW_GAP, "VDDA", OTA_QUIET)
     # 30 um fingers are drawn as two 15 um halves to keep every diffusion within 15 um of a tap
     stack_rows(sheet, [
         ("p", "VDDA", [mix(folds, "PNNPPNNP", split=2)]
          + [single(mos[name]) for name in ("XMCASPP", "XMCASPN", "XMOFFBP", "XMOFFBPC")]),
         ("p", "VDDA", [mix(folds, "NPPNNPPN", split=2)]),
-    ], 0, y + WELL_GAP)
-    finish(sheet, OTA_PORTS.split())
+    ], 0, y + WELL_GAP, OTA_QUIET)
+    finish(sheet, OTA_PORTS.split(), OTA_NEAR)
     check(sheet, mos)
     return sheet.cell
 
@@ -545,17 +568,19 @@ def bias(layout):
     right, low, y = deep_well_rows(sheet, "RTAIL", [
         [mix(pair, "A" * 6 + "B" * 12 + "A" * 6)],
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
-    ], 0, y + ROW_GAP, "VDDA")
+    ], 0, y + ROW_GAP, "VDDA", BIAS_QUIET)
     right, low, y = stack_rows(sheet, [
         ("p", "VDDA", [mix(folds, "BBFGGFBBBBFGGFBB", split=2)] + singles("XMRCASP", "XMRCASP2")),
         ("p", "VDDA", [mix(folds, "BBGFFGBBBBGFFGBB", split=2)]),
+    ], 0, y + WELL_GAP, BIAS_QUIET)
+    right, low, y = stack_rows(sheet, [
         ("p", "VDDA", [mix(mirror, "NNNMNN"), mix(loads, "LOOL")] + singles("XMPBNC")),
         ("p", "VDDA", singles("XMBPC", "XMINVP", "XMDIVP", "XMOFFPM", "XMOFFBP", "XMOFFBPC",
                               "XMOFFEAM")),
-    ], 0, y + WELL_GAP)
+    ], 0, y + ROW_GAP)
     right, low, y = resistor_block(sheet, table(BIAS_RES), 0, y + ROW_GAP)
     cap_block(sheet, table(BIAS_CAP), 0, y + ROW_GAP)
-    finish(sheet, BIAS_PORTS.split() + BIAS_PROBES.split())
+    finish(sheet, BIAS_PORTS.split() + BIAS_PROBES.split(), BIAS_NEAR)
     check(sheet, mos)
     return sheet.cell
 
