@@ -9,7 +9,7 @@ TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
 CROSSING_CORNER := hot_res_high cold_res_low fast_hot_low_supply slow_low_passives fast_high_passives
 
-.PHONY: all setup build test tt crossings layout clean
+.PHONY: all setup build test tt crossings layout plots clean
 
 all: build
 
@@ -50,6 +50,10 @@ PYTHON_EXE ?= $(PYTHON)
 
 layout:
 	$(PYTHON_EXE) layout/nunrc_core.py build/gds
+
+# doc/ PNGs, committed
+plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds doc
 
 # ------------------------------------------------------------------------------
 # Wake sequencer RTL and synthesis
