@@ -97,12 +97,15 @@ BIAS_PROBES = "TAP ROUT EAOUT TRIMG"
 
 # Quiet strips reach first metal only at the end of the diffusion, to keep the folding nodes light.
 # A drain ("end") is contacted only there and carries its few uA in the diffusion; a source ("li")
-# keeps li along the strip for the pair's degeneration.
-OTA_QUIET  = {"FOLDP": "end", "FOLDN": "end", "TAIL": "li"}
-BIAS_QUIET = {"RFOLD": "end", "RFOLD2": "end", "RTAIL": "li"}
-# spines nearest the rows
-OTA_NEAR   = ("FOLDP", "VDDA", "FOLDN", "TAIL")
-BIAS_NEAR  = ("RFOLD", "VDDA", "RFOLD2", "RTAIL")
+# keeps li along the strip for the pair's degeneration. Every quiet net but a source gets an
+# empty track on each side.
+OTA_QUIET  = {"FOLDP": "end", "FOLDN": "end", "SINKP": "end", "SINKN": "end", "TAIL": "li",
+              "INP": "spaced", "INN": "spaced", "OUTP": "spaced", "OUTN": "spaced"}
+BIAS_QUIET = {"RFOLD": "end", "RFOLD2": "end", "RSINK": "end", "RSINK2": "end", "RTAIL": "li"}
+# spines nearest the rows, None for an empty slot
+OTA_NEAR   = ("FOLDP", None, None, "FOLDN", None, None, "TAIL", "INP", None, "INN", None,
+              "OUTP", None, "OUTN", None)
+BIAS_NEAR  = ("RFOLD", None, None, "RFOLD2", None, None, "RTAIL")
 
 
 def table(text):
@@ -249,15 +252,26 @@ def row_nets(body, diffusions, quiet):
             up += [] if net in up else [net]
         for net in diffusion["gates"]:
             down += [] if net in down else [net]
-    # an empty track on each side of a quiet drain
-    spaced = []
-    for net in up:
-        if quiet.get(net) == "end":
-            spaced += [None] if spaced and spaced[-1] is not None else []
-            spaced += [net, None]
+    up = spaced(up, quiet)
+    # the body track shields two quiet drains from each other
+    drains = [k for k, net in enumerate(up) if quiet.get(net) == "end"]
+    if len(drains) > 1 and quiet.get(body, "li") == "li":
+        up[up.index(body)] = None
+        up[drains[0] + 1] = body
+        up = [net for k, net in enumerate(up) if net or (k and up[k - 1])]
+    return up, spaced(down, quiet)
+
+
+def spaced(nets, quiet):
+    # an empty track on each side of a quiet net other than a source
+    tracks = []
+    for net in nets:
+        if quiet.get(net, "li") != "li":
+            tracks += [None] if tracks and tracks[-1] is not None else []
+            tracks += [net, None]
         else:
-            spaced.append(net)
-    return spaced, down
+            tracks.append(net)
+    return tracks
 
 
 def row_frame(kind, body, diffusions, y0, quiet):
@@ -270,7 +284,7 @@ def row_frame(kind, body, diffusions, y0, quiet):
     return dict(
         up=up, down=down, wmax=wmax, bar=bar, low_tap=low_tap, high_tap=high_tap,
         up_y={net: high_tap + TAP + 400 + k * TRACK_PITCH + TRACK // 2 for k, net in enumerate(up) if net},
-        down_y={net: low_tap - 300 - k * TRACK_PITCH - TRACK // 2 for k, net in enumerate(down)},
+        down_y={net: low_tap - 300 - k * TRACK_PITCH - TRACK // 2 for k, net in enumerate(down) if net},
         bottom=low_tap - 300 - len(down) * TRACK_PITCH + 300,
         top=high_tap + TAP + 400 + len(up) * TRACK_PITCH - 300)
 
@@ -292,7 +306,7 @@ def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
 
         # source and drain strips
         for k, net in enumerate(diffusion["strips"]):
-            metal_from = y0 + w - 700 if net in quiet else y0
+            metal_from = y0 + w - 700 if quiet.get(net) in ("end", "li") else y0
             contact_from = metal_from if quiet.get(net) == "end" else y0
             cx = sheet.contacted_strip("diff", x + k * pitch, y0, STRIP, w, up_y[net] + TRACK // 2,
                                        metal_from, contact_from)
@@ -491,8 +505,8 @@ def finish(sheet, labels, near):
     for net, y, x_right in sorted(sheet.tracks, key=lambda track: (track[0] not in labels, track[0])):
         if net not in nets:
             nets.append(net)
-    spine_x = {net: -2000 - k * SPINE_PITCH for k, net in enumerate(nets)}
-    for net in nets:
+    spine_x = {net: -2000 - k * SPINE_PITCH for k, net in enumerate(nets) if net}
+    for net in spine_x:
         ys = [y for name, y, x_right in sheet.tracks if name == net]
         sx = spine_x[net]
         sheet.box("m3", sx - SPINE // 2, min(ys) - 300, sx + SPINE // 2, max(ys) + 300)
@@ -524,7 +538,7 @@ def ota(layout):
         ("n", "VSSA", [mix(sinks, "PNNPPNNPPNNP")]),
         ("n", "VSSA", [mix(tail, "T" * 13)]),
         ("n", "VSSA", [single(mos[name]) for name in ("XMCASNP", "XMCASNN", "XMOFFBN", "XMOFFBNC")]),
-    ], 0, 0)
+    ], 0, 0, OTA_QUIET)
     right, low, y = deep_well_rows(sheet, "TAIL", [
         [mix(pair, "A" * 6 + "B" * 12 + "A" * 6)],
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
@@ -564,7 +578,7 @@ def bias(layout):
         ("n", "VSSA", singles("XMTRIM", "XMRCASN", "XMRCASN2", "XMEAP", "XMEAN", "XMBNC")),
         ("n", "VSSA", singles("XMINVN", "XMINSW", "XMDIVN", "XMOFFREF", "XMOFFBN", "XMOFFBNC",
                               "XMOFFTAP", "XMOFFEA")),
-    ], 0, 0)
+    ], 0, 0, BIAS_QUIET)
     right, low, y = deep_well_rows(sheet, "RTAIL", [
         [mix(pair, "A" * 6 + "B" * 12 + "A" * 6)],
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
