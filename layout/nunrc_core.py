@@ -257,7 +257,7 @@ def row_nets(body, diffusions, quiet):
     drains = [k for k, net in enumerate(up) if quiet.get(net) == "end"]
     if len(drains) > 1 and quiet.get(body, "li") == "li":
         up[up.index(body)] = None
-        up[drains[0] + 1] = body
+        up[drains[0] + 1:drains[0] + 2] = [None, body, None]
         up = [net for k, net in enumerate(up) if net or (k and up[k - 1])]
     return up, spaced(down, quiet)
 
