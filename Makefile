@@ -22,7 +22,7 @@ setup:
 build: rtl synth
 
 # unit tests, then every sign-off configuration whole
-test: setup build
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 

@@ -220,10 +220,17 @@ class Sheet:
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
+def finger(device, split=1):
+    width = nm(device["w"]) // (device["nf"] * split)
+    assert width * device["nf"] * split == nm(device["w"]) and width % 5 == 0, \
+        f"{device['name']}: finger width off the 5 nm grid"
+    return width
+
+
 def single(device):
     strips = [device["s"] if k % 2 == 0 else device["d"] for k in range(device["nf"] + 1)]
     return dict(devices=[device] * device["nf"], strips=strips, gates=[device["g"]] * device["nf"],
-                w=nm(device["w"] / device["nf"]), l=nm(device["l"]))
+                w=finger(device), l=nm(device["l"]))
 
 
 def mix(devices, pattern, split=1):
@@ -234,7 +241,7 @@ def mix(devices, pattern, split=1):
     for letter in pattern:
         device = devices[letter]
         assert device["s"] == source and device["l"] == first["l"]
-        assert device["w"] / device["nf"] == first["w"] / first["nf"]
+        assert finger(device) == finger(first)
         strips += [device["d"], source]
         gates += [device["g"]] * 2
         owners += [device] * 2
@@ -242,7 +249,7 @@ def mix(devices, pattern, split=1):
     gates.append(source)
     owners.append(None)
     return dict(devices=owners, strips=strips, gates=gates,
-                w=nm(first["w"] / first["nf"] / split), l=nm(first["l"]))
+                w=finger(first, split), l=nm(first["l"]))
 
 
 def row_nets(body, diffusions, quiet):
@@ -282,7 +289,7 @@ def row_frame(kind, body, diffusions, y0, quiet):
     low_tap = bar - 330 - 250 - TAP
     high_tap = y0 + wmax + 400
     return dict(
-        up=up, down=down, wmax=wmax, bar=bar, low_tap=low_tap, high_tap=high_tap,
+        bar=bar, low_tap=low_tap, high_tap=high_tap,
         up_y={net: high_tap + TAP + 400 + k * TRACK_PITCH + TRACK // 2 for k, net in enumerate(up) if net},
         down_y={net: low_tap - 300 - k * TRACK_PITCH - TRACK // 2 for k, net in enumerate(down) if net},
         bottom=low_tap - 300 - len(down) * TRACK_PITCH + 300,
@@ -522,7 +529,8 @@ def finish(sheet, labels, near):
 def check(sheet, devices):
     for device in devices.values():
         drawn = sheet.drawn.get(device["name"], 0)
-        assert drawn == nm(device["w"]), (device["name"], drawn, nm(device["w"]))
+        assert drawn == nm(device["w"]), \
+            f"{device['name']}: {drawn / 1000} um drawn, {device['w']} um in the table"
 
 
 def ota(layout):
