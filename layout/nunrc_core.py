@@ -262,7 +262,7 @@ def row_nets(body, diffusions, quiet):
     up = spaced(up, quiet)
     # the body track shields two quiet drains from each other
     drains = [k for k, net in enumerate(up) if quiet.get(net) == "end"]
-    if len(drains) > 1 and quiet.get(body, "li") == "li":
+    if len(drains) > 1 and body not in quiet:
         up[up.index(body)] = None
         up[drains[0] + 1:drains[0] + 2] = [None, body, None]
         up = [net for k, net in enumerate(up) if net or (k and up[k - 1])]
@@ -302,6 +302,7 @@ def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
     low_tap, high_tap = frame["low_tap"], frame["high_tap"]
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
 
+    reach, reach_down = {}, {}
     x = x0 + TAP + TAP_GAP
     for diffusion in diffusions:
         w, l = diffusion["w"], diffusion["l"]
@@ -318,6 +319,7 @@ def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
             cx = sheet.contacted_strip("diff", x + k * pitch, y0, STRIP, w, up_y[net] + TRACK // 2,
                                        metal_from, contact_from)
             sheet.via1(cx, up_y[net])
+            reach[net] = cx
 
         # gates and their bars
         groups = []
@@ -347,6 +349,7 @@ def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
             for cx in cuts(li_left, li_right, 150, 2000, 100):
                 sheet.box("m1", cx - 55, track_y - TRACK // 2, cx + 205, bar - 50)
                 sheet.via1(cx + 75, track_y)
+                reach_down[net] = cx + 75
         sheet.box("npc", x, bar - 350, x + length, bar + 20)
         x += length + DIFF_GAP
     x_right = x - DIFF_GAP + TAP_GAP + TAP
@@ -355,6 +358,7 @@ def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
     for tx in (x0, x_right - TAP):
         cx = sheet.contacted_strip("tap", tx, low_tap, TAP, high_tap + TAP - low_tap, up_y[body] + TRACK // 2)
         sheet.via1(cx, up_y[body])
+        reach[body] = cx
         sheet.box(tap_implant, tx - 125, low_tap - 125, tx + TAP + 125, high_tap + TAP + 125)
     for ty in (low_tap, high_tap):
         sheet.box("tap", x0, ty, x_right, ty + TAP)
@@ -364,8 +368,10 @@ def mos_row(sheet, kind, body, diffusions, x0, y0, quiet):
             sheet.cut("licon", cx, ty + 120, 170)
     if kind == "p":
         sheet.box("nwell", x0 - 300, low_tap - 300, x_right + 300, high_tap + TAP + 300)
-    for net, y in list(up_y.items()) + list(down_y.items()):
-        sheet.track(net, y, x_right + 200)
+    for net, y in up_y.items():
+        sheet.track(net, y, reach[net] + 200)
+    for net, y in down_y.items():
+        sheet.track(net, y, reach_down[net] + 200)
     return x_right, frame["bottom"], frame["top"]
 
 
