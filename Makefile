@@ -53,7 +53,7 @@ layout:
 
 # doc/ PNGs, committed
 plots: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/gds doc
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/gds doc
 
 # ------------------------------------------------------------------------------
 # Wake sequencer RTL and synthesis

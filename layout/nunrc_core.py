@@ -91,8 +91,9 @@ XCTAPL       TAP     VSSA    20      20
 XCCOMP       EAOUT   VSSA    40      40
 """
 
-OTA_PORTS  = "INP INN OUTP OUTN VBN VBNC VBP VBPC PD PDB VDDA VSSA"
-BIAS_PORTS = "IBIAS PD PDB VBN VBNC VBP VBPC VDDA VSSA"
+OTA_PORTS   = "INP INN OUTP OUTN VBN VBNC VBP VBPC PD PDB VDDA VSSA"
+BIAS_PORTS  = "IBIAS PD PDB VBN VBNC VBP VBPC VDDA VSSA"
+# inner nets that the bias_loop testbench probes
 BIAS_PROBES = "TAP ROUT EAOUT TRIMG"
 
 # Quiet strips reach first metal only at the end of the diffusion, to keep the folding nodes light.
