@@ -9,7 +9,7 @@ TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
 CROSSING_CORNER := hot_res_high cold_res_low fast_hot_low_supply slow_low_passives fast_high_passives
 
-.PHONY: all setup build test tt crossings clean
+.PHONY: all setup build test tt crossings layout plots clean
 
 all: build
 
@@ -22,7 +22,7 @@ setup:
 build: rtl synth
 
 # unit tests, then every sign-off configuration whole
-test: setup build
+test: setup build layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -42,6 +42,18 @@ crossings: setup build
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn op-amp and bias block
+# ------------------------------------------------------------------------------
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) layout/nunrc_core.py build/gds
+
+# doc/ PNGs, committed
+plots: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/gds doc
 
 # ------------------------------------------------------------------------------
 # Wake sequencer RTL and synthesis
