@@ -16,8 +16,8 @@ XMINN        n     FOLDP   INN     TAIL    TAIL    1008    0.15   48
 XMTAIL       n     TAIL    VBN     VSSA    VSSA    1250    4      50
 XMFOLDP      p     FOLDP   VBP     VDDA    VDDA    240     3      8
 XMFOLDN      p     FOLDN   VBP     VDDA    VDDA    240     3      8
-XMCASPP      p     OUTP    VBPC    FOLDP   VDDA    40      0.15   4
-XMCASPN      p     OUTN    VBPC    FOLDN   VDDA    40      0.15   4
+XMCASPP      p     OUTP    VBPC    FOLDP   VDDA    40      0.2    4
+XMCASPN      p     OUTN    VBPC    FOLDN   VDDA    40      0.2    4
 XMCASNP      n     OUTP    VBNC    SINKP   VSSA    20      0.5    2
 XMCASNN      n     OUTN    VBNC    SINKN   VSSA    20      0.5    2
 XMSINKP      n     SINKP   VBN     VSSA    VSSA    300     4      12
@@ -26,6 +26,12 @@ XMOFFBP      p     VBP     PDB     VDDA    VDDA    1       0.15   1
 XMOFFBPC     p     VBPC    PDB     VDDA    VDDA    1       0.15   1
 XMOFFBN      n     VBN     PD      VSSA    VSSA    1       0.15   1
 XMOFFBNC     n     VBNC    PD      VSSA    VSSA    1       0.15   1
+"""
+
+# name       top     bottom  W       L
+OTA_CAP = """
+XCFFP        FOLDP   OUTP    9       9
+XCFFN        FOLDN   OUTN    9       9
 """
 
 BIAS_MOS = """
@@ -43,7 +49,7 @@ XMPBN        p     VBN     PMIR    VDDA    VDDA    200     1      10
 XMPBNC       p     VBNC    PMIR    VDDA    VDDA    16      1      2
 XMBN         n     VBN     VBN     VSSA    VSSA    1250    4      50
 XMBNC        n     VBNC    VBNC    VSSA    VSSA    3       2      1
-XMBPC        p     VBPC    VBPC    VDDA    VDDA    4       1      1
+XMBPC        p     VBPC    VBPC    VDDA    VDDA    0.85    0.3    1
 XMBP         p     VBP     VBP     VDDA    VDDA    480     3      16
 XMTRIM       n     VBP     TRIMG   TRIMS   VSSA    80      1      8
 XMDIVP       p     DIVH    PD      VDDA    VDDA    16      0.15   1
@@ -53,8 +59,8 @@ XMRIN2       n     RFOLD2  TAP     RTAIL   RTAIL   1008    0.15   48
 XMRTAIL      n     RTAIL   VBN     VSSA    VSSA    1250    4      50
 XMRFOLD      p     RFOLD   VBP     VDDA    VDDA    240     3      8
 XMRFOLD2     p     RFOLD2  VBP     VDDA    VDDA    240     3      8
-XMRCASP      p     ROUT    VBPC    RFOLD   VDDA    40      0.15   4
-XMRCASP2     p     ROUT    VBPC    RFOLD2  VDDA    40      0.15   4
+XMRCASP      p     ROUT    VBPC    RFOLD   VDDA    40      0.2    4
+XMRCASP2     p     ROUT    VBPC    RFOLD2  VDDA    40      0.2    4
 XMRCASN      n     ROUT    VBNC    RSINK   VSSA    20      0.5    2
 XMRCASN2     n     ROUT    VBNC    RSINK2  VSSA    20      0.5    2
 XMRSINK      n     RSINK   VBN     VSSA    VSSA    300     4      12
@@ -559,11 +565,12 @@ def ota(layout):
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
     ], 0, y + ROW_GAP, "VDDA", OTA_QUIET)
     # 30 um fingers are drawn as two 15 um halves to keep every diffusion within 15 um of a tap
-    stack_rows(sheet, [
+    right, low, y = stack_rows(sheet, [
         ("p", "VDDA", [mix(folds, "PNNPPNNP", split=2)]
          + [single(mos[name]) for name in ("XMCASPP", "XMCASPN", "XMOFFBP", "XMOFFBPC")]),
         ("p", "VDDA", [mix(folds, "NPPNNPPN", split=2)]),
     ], 0, y + WELL_GAP, OTA_QUIET)
+    cap_block(sheet, table(OTA_CAP), 0, y + ROW_GAP)
     finish(sheet, OTA_PORTS.split(), OTA_NEAR)
     check(sheet, mos)
     return sheet.cell
