@@ -63,9 +63,13 @@ XRLOAD ROUT TAP VSSA sky130_fd_pr__res_high_po_0p69 L=73 $ one RU, moves the rep
 * Error amplifier
 * The pair has a split tail with a resistor between the sources, which sets
 * the loop gain while all 40 uA of tail current can still slew EAOUT.
-XMEAP EAMIR TAP EAP VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ weak inversion, fits 0.81 V inputs
-XMEAN EAOUT ROUT EAN VSSA sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ matches XMEAP
-XREDEG EAP EAN VSSA sky130_fd_pr__res_high_po_0p69 L=168 $ 80 kOhm, sets the error amplifier Gm
+* The half tails conduct in parallel with XREDEG, so a tail that leaves
+* saturation at 1.62 V raises the loop gain. The pair bodies are therefore
+* tied to their sources (each device in its own p-well over deep n-well),
+* which with the wider pair lifts EAP and EAN by about 80 mV.
+XMEAP EAMIR TAP EAP EAP sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ weak inversion, low VGS keeps the half tails saturated
+XMEAN EAOUT ROUT EAN EAN sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMEAP
+XREDEG EAP EAN VSSA sky130_fd_pr__res_high_po_0p69 L=210 $ 100 kOhm, sets the error amplifier Gm
 XMEALD EAMIR EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=2 nf=4 as=10.44 ad=6.96 ps=73.74 pd=49.16 $ wide, lifts EAMIR towards the trim gate
 XMEALO EAOUT EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=2 nf=4 as=10.44 ad=6.96 ps=73.74 pd=49.16 $ matches XMEALD
 XCCOMP EAOUT VSSA sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ 3.2 pF, dominant pole, small for start-up slew
