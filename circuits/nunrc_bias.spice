@@ -16,8 +16,6 @@ XMINSW IBIAS PDB NREF VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 as=0.29 ad=0.29 ps
 XMNPMIR PMIR NREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 as=3.48 ad=3.48 ps=25.74 pd=25.74 $ five units, 50 uA
 XMNFIX VBP NREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=112 L=2 nf=16 as=18.27 ad=16.24 ps=131.2 pd=116.6 $ four fifths of the VBP diode current
 XMNCP VBPC NREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ two units, 20 uA
-XMEATP EAP NREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ error amplifier half tail, 20 uA
-XMEATN EAN NREF VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58 $ error amplifier half tail, 20 uA
 
 * PMOS mirror
 XMPMIR PMIR PMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58 $ 50 uA, mirror input
@@ -63,16 +61,24 @@ XRLOAD ROUT TAP VSSA sky130_fd_pr__res_high_po_0p69 L=73 $ one RU, moves the rep
 * Error amplifier
 * The pair has a split tail with a resistor between the sources, which sets
 * the loop gain while all 40 uA of tail current can still slew EAOUT.
-* The half tails conduct in parallel with XREDEG, so a tail that leaves
-* saturation at 1.62 V raises the loop gain. The pair bodies are therefore
-* tied to their sources (each device in its own p-well over deep n-well),
-* which with the wider pair lifts EAP and EAN by about 80 mV.
-XMEAP EAMIR TAP EAP EAP sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ weak inversion, low VGS keeps the half tails saturated
+* The half tails are mirrored from VBN, where the current density is a sixth
+* of that at NREF, so they stay saturated at 1.62 V. A half tail in triode
+* would conduct in parallel with XREDEG and raise the loop gain at low supply.
+* The pair bodies are tied to their sources, so each pair device needs its own
+* p-well over deep n-well. The lower VGS shortens the start-up at slow.
+XMEATP EAP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=100 L=4 nf=4 as=21.75 ad=14.5 ps=151.74 pd=101.16 $ XMBN finger, 20 uA at low saturation voltage
+XMEATN EAN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=100 L=4 nf=4 as=21.75 ad=14.5 ps=151.74 pd=101.16 $ matches XMEATP
+XMEAP EAMIR TAP EAP EAP sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ weak inversion, body to its source
 XMEAN EAOUT ROUT EAN EAN sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMEAP
-XREDEG EAP EAN VSSA sky130_fd_pr__res_high_po_0p69 L=210 $ 100 kOhm, sets the error amplifier Gm
-XMEALD EAMIR EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=2 nf=4 as=10.44 ad=6.96 ps=73.74 pd=49.16 $ wide, lifts EAMIR towards the trim gate
-XMEALO EAOUT EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=2 nf=4 as=10.44 ad=6.96 ps=73.74 pd=49.16 $ matches XMEALD
-XCCOMP EAOUT VSSA sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ 3.2 pF, dominant pole, small for start-up slew
+XREDEG EAP EAN VSSA sky130_fd_pr__res_high_po_0p69 L=84 $ 40 kOhm, sets the error amplifier Gm
+XMEALD EAMIR EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=72 L=3 nf=6 as=13.92 ad=10.44 ps=98.32 pd=73.74 $ large area for matching
+XMEALO EAOUT EAMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=72 L=3 nf=6 as=13.92 ad=10.44 ps=98.32 pd=73.74 $ matches XMEALD
+
+* Compensation
+* XRZERO puts a zero near 10 MHz. It returns phase at the crossover, where
+* the VBP line pole comes close at the fast corner.
+XCCOMP EAZ VSSA sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ 3.9 pF, dominant pole, small for start-up slew
+XRZERO EAOUT EAZ VSSA sky130_fd_pr__res_high_po_0p69 L=8 $ 4.3 kOhm, phase lead at the crossover
 * The bias_loop testbench places its probe across this resistor.
 XRISO EAOUT TRIMG VSSA sky130_fd_pr__res_high_po_0p69 L=4 $ 2.4 kOhm, probe point, no effect on the loop
 
