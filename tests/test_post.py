@@ -115,6 +115,20 @@ def test_cm_hold_tracks_supply(tmp_path, monkeypatch, capsys):
     assert figures["ocm_error_mv"] == pytest.approx(90.0, abs=0.01)
 
 
+def test_cm_hold_signed_offsets_at_low_supply(tmp_path, monkeypatch, capsys):
+    columns = cm_columns((0.0, 0.0, 0.0))
+    columns["vdda"] = np.full_like(columns["time"], 1.62)
+    for n, offset in enumerate((0.0415, -0.0230, 0.0075), start=1):
+        columns[f"ocm{n}"] = columns[f"ocm{n}"] - 0.09 + offset
+    write_wrdata(tmp_path / "cm_hold.txt", columns)
+    code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ocm1_mv"] == pytest.approx(41.5, abs=0.05)
+    assert figures["ocm2_mv"] == pytest.approx(-23.0, abs=0.05)
+    assert figures["ocm3_mv"] == pytest.approx(7.5, abs=0.05)
+    assert figures["ocm_error_mv"] == pytest.approx(41.5, abs=0.05)
+
+
 @pytest.mark.parametrize("diff_tau, cm_tau", [(0.8e-6, 0.3e-6), (0.3e-6, 0.8e-6)])
 def test_wake_takes_later_of_both(tmp_path, monkeypatch, capsys, diff_tau, cm_tau):
     write_wrdata(tmp_path / "wake.txt", wake_columns(diff_tau, cm_tau))
@@ -192,6 +206,25 @@ def test_wake_not_settled(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "wake.txt", wake_columns(5e-6, 0.3e-6))
     code, _, error = run("wake", tmp_path, monkeypatch, capsys)
     assert code != 0 and "not settled" in error
+
+
+def test_cm_hold_missing_opamp(tmp_path, monkeypatch, capsys):
+    columns = cm_columns((0.0, 0.0, 0.0))
+    del columns["ocm2"]
+    write_wrdata(tmp_path / "cm_hold.txt", columns)
+    code, figures, error = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "ocm2" in error
+
+
+def test_cm_hold_garbled_value(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "cm_hold.txt", cm_columns((0.01, 0.0, 0.0)))
+    lines = (tmp_path / "cm_hold.txt").read_text().splitlines()
+    lines[-3] = lines[-3].replace("e", "x", 1)
+    (tmp_path / "cm_hold.txt").write_text("\n".join(lines) + "\n")
+    code, figures, error = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "not numeric" in error
 
 
 def test_cm_hold_too_short(tmp_path, monkeypatch, capsys):
