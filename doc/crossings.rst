@@ -39,14 +39,14 @@ thd.thd_db                -67.3         -85.1         -53.7                -74.1
 thd.gain_db               -0.73         -0.70         -0.93                -0.64              -0.75
 criterion.margin          4.30          5.75          7.13                 2.99               6.30
 criterion.gmc_r           0.379         0.294         0.250                0.513              0.281
-criterion.hold_ocm_mv     9.4           5.2           12.7                 9.5                4.8
+criterion.hold_ocm_mv     9.8           3.2           12.0                 10.3               2.0
 criterion.rail_ocm_v      **0.411**     **0.311**     **0.423**            **0.309**          **0.411**
 opamp_loop.pm_deg         58.1          61.9          64.2                 57.4               62.5
 opamp_loop.ugf_mhz        167           256           178                  244                190
-bias_loop.pm_deg          54.1          62.2          **34.8**             71.9               64.8
+bias_loop.pm_deg          91.9          66.7          69.0                 86.1               76.4
 wake.settle_us            4.60          3.34          3.61                 3.37               4.60
-wake.bias_start_us        1.05          0.77          0.84                 1.01               0.99
-wake.supply_start_us      0.68          0.51          0.56                 0.72               0.53
+wake.bias_start_us        1.01          0.56          0.84                 0.85               0.91
+wake.supply_start_us      0.56          0.49          0.52                 0.63               0.51
 ========================  ============  ============  ===================  =================  ==================
 
 3. Open cases
@@ -57,7 +57,11 @@ alone give 0.717 MHz there, and the op-amps, whose gain with the filter load
 is about 31 dB at 125 C, lower it by a further 5 %. At slow_low_passives the
 edge is 1.324 MHz, so the two crossings span a ratio of 1.95 against the
 window's 1.93. Recentring the design edge cannot meet both, and the op-amps'
-shift at high temperature must come down first.
+shift at high temperature must come down first. The case is listed in
+``signoff/pending``.
 
-The bias loop keeps only 34.8 degrees at fast_hot_low_supply, where its
-crossover rises to 8.1 MHz. Both cases are listed in ``signoff/pending``.
+The bias loop first kept only 34.8 degrees at fast_hot_low_supply, where
+its crossover rose to 8.1 MHz, because the error-amplifier half tails left
+saturation at 1.62 V. The bias_loop, wake and criterion rows above were
+rerun with half tails from VBN (doc/notes_nunrc_bias.rst), and the case is
+now held at VDDA = 1.62 V at every corner by the row bias_loop_low_supply.

@@ -48,7 +48,7 @@ The table below gives every row of the specification from one whole run of `sign
 | model edge agreement | at most 3 % | | | not built |
 | sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
 
-Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst` (the passband edge misses at ff, 1.98 V, 125 C with high passives, and the bias loop keeps only 34.8 degrees at ff, 1.62 V, 125 C), and the reviews of the plan in `doc/design_review.rst`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB. The binding rows call for the extracted op-amps. Until the layout exists they are met on the schematic only.
+Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst` (the passband edge misses at ff, 1.98 V, 125 C with high passives), and the reviews of the plan in `doc/design_review.rst`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB. The binding rows call for the extracted op-amps. Until the layout exists they are met on the schematic only.
 
 ## 2. Pins
 
