@@ -26,7 +26,7 @@ XMPBNC VBNC PMIR VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 as=4.64 ad=2.32
 XMBN VBN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ same as one op-amp tail, 250 uA
 XMBNC VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ narrow, lifts VBNC above the sink saturation voltage
 XMBPC VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.85 L=0.3 as=0.2465 ad=0.2465 ps=2.28 pd=2.28 $ short and narrow, folding-source margin flat over corners
-XMBP VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=480 L=3 nf=16 as=78.3 ad=69.6 ps=545.2 pd=484.6 $ two folding sources, keeps the VBP pole high
+XMBP VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1200 L=3 nf=80 as=178.35 ad=174 ps=1253.8 pd=1223.2 $ two folding sources, keeps the VBP pole high
 
 * VBP trim
 * The trim degeneration is kept low so that the trim device stays saturated
@@ -48,8 +48,8 @@ XCTAPL TAP VSSA sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ matches XCTAPH, keeps the
 XMRIN RFOLD TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152.25 ad=146.16 ps=1064.5 pd=1021.9 $ op-amp input device, body to its source
 XMRIN2 RFOLD2 TAP RTAIL RTAIL sky130_fd_pr__nfet_01v8 W=1008 L=0.15 nf=48 as=152.25 ad=146.16 ps=1064.5 pd=1021.9 $ matches XMRIN
 XMRTAIL RTAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=181.2 ps=1315 pd=1264 $ one op-amp tail
-XMRFOLD RFOLD VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ one op-amp folding source
-XMRFOLD2 RFOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ matches XMRFOLD
+XMRFOLD RFOLD VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=600 L=3 nf=40 as=91.35 ad=87 ps=642.18 pd=611.6 $ one op-amp folding source
+XMRFOLD2 RFOLD2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=600 L=3 nf=40 as=91.35 ad=87 ps=642.18 pd=611.6 $ matches XMRFOLD
 XMRCASP ROUT VBPC RFOLD VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ one op-amp PMOS cascode
 XMRCASP2 ROUT VBPC RFOLD2 VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ matches XMRCASP
 XMRCASN ROUT VBNC RSINK VSSA sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ one op-amp NMOS cascode

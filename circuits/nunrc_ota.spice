@@ -14,9 +14,11 @@ XMTAIL TAIL VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1250 L=4 nf=50 as=188.5 ad=1
 
 * Folding sources
 * The folding sources set most of the output current mismatch, so they are
-* long and large.
-XMFOLDP FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ L = 3 for matching, 180 uA
-XMFOLDN FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=3 nf=8 as=43.5 ad=34.8 ps=302.9 pd=242.3 $ matches XMFOLDP
+* long and large. Their width keeps them saturated with the outputs within
+* 0.25 V of VDDA at ff, 125 C. Fingers are 15 um, because every diffusion
+* must lie within 15 um of a tap.
+XMFOLDP FOLDP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=600 L=3 nf=40 as=91.35 ad=87 ps=642.18 pd=611.6 $ wide for the upper swing at ff, 125 C, L = 3 for matching, 180 uA
+XMFOLDN FOLDN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=600 L=3 nf=40 as=91.35 ad=87 ps=642.18 pd=611.6 $ matches XMFOLDP
 
 * Output cascodes
 XMCASPP OUTP VBPC FOLDP VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ L = 0.2 for output resistance at ff, 125 C

@@ -14,8 +14,8 @@ OTA_MOS = """
 XMINP        n     FOLDN   INP     TAIL    TAIL    1008    0.15   48
 XMINN        n     FOLDP   INN     TAIL    TAIL    1008    0.15   48
 XMTAIL       n     TAIL    VBN     VSSA    VSSA    1250    4      50
-XMFOLDP      p     FOLDP   VBP     VDDA    VDDA    240     3      8
-XMFOLDN      p     FOLDN   VBP     VDDA    VDDA    240     3      8
+XMFOLDP      p     FOLDP   VBP     VDDA    VDDA    600     3      40
+XMFOLDN      p     FOLDN   VBP     VDDA    VDDA    600     3      40
 XMCASPP      p     OUTP    VBPC    FOLDP   VDDA    40      0.2    4
 XMCASPN      p     OUTN    VBPC    FOLDN   VDDA    40      0.2    4
 XMCASNP      n     OUTP    VBNC    SINKP   VSSA    20      0.5    2
@@ -42,33 +42,33 @@ XMINSW       n     IBIAS   PDB     NREF    VSSA    1       0.15   1
 XMNPMIR      n     PMIR    NREF    VSSA    VSSA    20      2      5
 XMNFIX       n     VBP     NREF    VSSA    VSSA    112     2      16
 XMNCP        n     VBPC    NREF    VSSA    VSSA    8       2      2
-XMEATP       n     EAP     NREF    VSSA    VSSA    8       2      2
-XMEATN       n     EAN     NREF    VSSA    VSSA    8       2      2
+XMEATP       n     EAP     VBN     VSSA    VSSA    100     4      4
+XMEATN       n     EAN     VBN     VSSA    VSSA    100     4      4
 XMPMIR       p     PMIR    PMIR    VDDA    VDDA    40      1      2
 XMPBN        p     VBN     PMIR    VDDA    VDDA    200     1      10
 XMPBNC       p     VBNC    PMIR    VDDA    VDDA    16      1      2
 XMBN         n     VBN     VBN     VSSA    VSSA    1250    4      50
 XMBNC        n     VBNC    VBNC    VSSA    VSSA    3       2      1
 XMBPC        p     VBPC    VBPC    VDDA    VDDA    0.85    0.3    1
-XMBP         p     VBP     VBP     VDDA    VDDA    480     3      16
+XMBP         p     VBP     VBP     VDDA    VDDA    1200    3      80
 XMTRIM       n     VBP     TRIMG   TRIMS   VSSA    80      1      8
 XMDIVP       p     DIVH    PD      VDDA    VDDA    16      0.15   1
 XMDIVN       n     DIVL    PDB     VSSA    VSSA    2       0.15   1
 XMRIN        n     RFOLD   TAP     RTAIL   RTAIL   1008    0.15   48
 XMRIN2       n     RFOLD2  TAP     RTAIL   RTAIL   1008    0.15   48
 XMRTAIL      n     RTAIL   VBN     VSSA    VSSA    1250    4      50
-XMRFOLD      p     RFOLD   VBP     VDDA    VDDA    240     3      8
-XMRFOLD2     p     RFOLD2  VBP     VDDA    VDDA    240     3      8
+XMRFOLD      p     RFOLD   VBP     VDDA    VDDA    600     3      40
+XMRFOLD2     p     RFOLD2  VBP     VDDA    VDDA    600     3      40
 XMRCASP      p     ROUT    VBPC    RFOLD   VDDA    40      0.2    4
 XMRCASP2     p     ROUT    VBPC    RFOLD2  VDDA    40      0.2    4
 XMRCASN      n     ROUT    VBNC    RSINK   VSSA    20      0.5    2
 XMRCASN2     n     ROUT    VBNC    RSINK2  VSSA    20      0.5    2
 XMRSINK      n     RSINK   VBN     VSSA    VSSA    300     4      12
 XMRSINK2     n     RSINK2  VBN     VSSA    VSSA    300     4      12
-XMEAP        n     EAMIR   TAP     EAP     VSSA    20      1      2
-XMEAN        n     EAOUT   ROUT    EAN     VSSA    20      1      2
-XMEALD       p     EAMIR   EAMIR   VDDA    VDDA    48      2      4
-XMEALO       p     EAOUT   EAMIR   VDDA    VDDA    48      2      4
+XMEAP        n     EAMIR   TAP     EAP     EAP     40      1      4
+XMEAN        n     EAOUT   ROUT    EAN     EAN     40      1      4
+XMEALD       p     EAMIR   EAMIR   VDDA    VDDA    72      3      6
+XMEALO       p     EAOUT   EAMIR   VDDA    VDDA    72      3      6
 XMOFFREF     n     NREF    PD      VSSA    VSSA    1       0.15   1
 XMOFFBN      n     VBN     PD      VSSA    VSSA    2       0.15   1
 XMOFFBNC     n     VBNC    PD      VSSA    VSSA    1       0.15   1
@@ -84,8 +84,9 @@ XMOFFEAM     p     EAMIR   PDB     VDDA    VDDA    1       0.15   1
 BIAS_RES = """
 XRTRIM       TRIMS   VSSA    5.25    1
 XRISO        EAOUT   TRIMG   4       1
+XRZERO       EAOUT   EAZ     8       1
 XRLOAD       ROUT    TAP     73      2
-XREDEG       EAP     EAN     168     5
+XREDEG       EAP     EAN     84      3
 XRDIVH       DIVH    TAP     210     6
 XRDIVL       TAP     DIVL    210     6
 """
@@ -94,7 +95,7 @@ XRDIVL       TAP     DIVL    210     6
 BIAS_CAP = """
 XCTAPH       VDDA    TAP     20      20
 XCTAPL       TAP     VSSA    20      20
-XCCOMP       EAOUT   VSSA    40      40
+XCCOMP       EAZ     VSSA    44      44
 """
 
 OTA_PORTS   = "INP INN OUTP OUTN VBN VBNC VBP VBPC PD PDB VDDA VSSA"
@@ -152,6 +153,7 @@ TRACK_PITCH = 700
 SPINE       = 500
 SPINE_PITCH = 1000
 ROW_GAP     = 1500
+DNW_GAP     = 6000      # deep n-well spacing less both rings
 WELL_GAP    = 5000      # clears the 4.5 um deep n-well to n-well rule
 DNW_MARGIN  = 2100
 RES_PITCH   = 2000
@@ -564,11 +566,10 @@ def ota(layout):
         [mix(pair, "A" * 6 + "B" * 12 + "A" * 6)],
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
     ], 0, y + ROW_GAP, "VDDA", OTA_QUIET)
-    # 30 um fingers are drawn as two 15 um halves to keep every diffusion within 15 um of a tap
     right, low, y = stack_rows(sheet, [
-        ("p", "VDDA", [mix(folds, "PNNPPNNP", split=2)]
-         + [single(mos[name]) for name in ("XMCASPP", "XMCASPN", "XMOFFBP", "XMOFFBPC")]),
-        ("p", "VDDA", [mix(folds, "NPPNNPPN", split=2)]),
+        ("p", "VDDA", [mix(folds, "PNNP" * 5)]),
+        ("p", "VDDA", [mix(folds, "NPPN" * 5)]),
+        ("p", "VDDA", [single(mos[name]) for name in ("XMCASPP", "XMCASPN", "XMOFFBP", "XMOFFBPC")]),
     ], 0, y + WELL_GAP, OTA_QUIET)
     cap_block(sheet, table(OTA_CAP), 0, y + ROW_GAP)
     finish(sheet, OTA_PORTS.split(), OTA_NEAR)
@@ -597,7 +598,7 @@ def bias(layout):
         ("n", "VSSA", [mix(sinks, "PNNPPNNPPNNP")]),
         ("n", "VSSA", [mix(tail, "T" * 13)]),
         ("n", "VSSA", singles("XMREF", "XMNPMIR", "XMNFIX", "XMNCP", "XMEATP", "XMEATN")),
-        ("n", "VSSA", singles("XMTRIM", "XMRCASN", "XMRCASN2", "XMEAP", "XMEAN", "XMBNC")),
+        ("n", "VSSA", singles("XMTRIM", "XMRCASN", "XMRCASN2", "XMBNC")),
         ("n", "VSSA", singles("XMINVN", "XMINSW", "XMDIVN", "XMOFFREF", "XMOFFBN", "XMOFFBNC",
                               "XMOFFTAP", "XMOFFEA")),
     ], 0, 0, BIAS_QUIET)
@@ -605,12 +606,18 @@ def bias(layout):
         [mix(pair, "A" * 6 + "B" * 12 + "A" * 6)],
         [mix(pair, "B" * 6 + "A" * 12 + "B" * 6)],
     ], 0, y + ROW_GAP, "VDDA", BIAS_QUIET)
+    # each half of the error-amplifier pair has its body on its own source
+    right, low, y = deep_well_rows(sheet, "EAP", [singles("XMEAP")], 0, y + DNW_GAP, "VDDA")
+    right, low, y = deep_well_rows(sheet, "EAN", [singles("XMEAN")], 0, y + DNW_GAP, "VDDA")
     right, low, y = stack_rows(sheet, [
-        ("p", "VDDA", [mix(folds, "BBFGGFBBBBFGGFBB", split=2)] + singles("XMRCASP", "XMRCASP2")),
-        ("p", "VDDA", [mix(folds, "BBGFFGBBBBGFFGBB", split=2)]),
+        ("p", "VDDA", [mix(folds, "BFGB" * 5)]),
+        ("p", "VDDA", [mix(folds, "BGFB" * 5)]),
+        ("p", "VDDA", [mix(folds, "BFGB" * 5)]),
+        ("p", "VDDA", [mix(folds, "BGFB" * 5)]),
+        ("p", "VDDA", singles("XMRCASP", "XMRCASP2")),
     ], 0, y + WELL_GAP, BIAS_QUIET)
     right, low, y = stack_rows(sheet, [
-        ("p", "VDDA", [mix(mirror, "NNNMNN"), mix(loads, "LOOL")] + singles("XMPBNC")),
+        ("p", "VDDA", [mix(mirror, "NNNMNN"), mix(loads, "LOOLLO")] + singles("XMPBNC")),
         ("p", "VDDA", singles("XMBPC", "XMINVP", "XMDIVP", "XMOFFPM", "XMOFFBP", "XMOFFBPC",
                               "XMOFFEAM")),
     ], 0, y + ROW_GAP)
