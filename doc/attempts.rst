@@ -66,8 +66,26 @@ time constants. The starting figure was 0.345 V at tt.
 #. VBNC was raised by narrowing XMBNC to 1/2. The criterion bench gave
    0.350 V at tt, so the change was not kept.
 
-The row is out of reach with this architecture, because the filter keeps
-its 0.4 V differential input on A3 while A2's outputs stop at 1.28 V.
+These three runs kept the 0.4 V differential input on A3 in the outside
+run, which held its common mode away from either rail. That bench was
+wrong (``doc/failure_outside_run_input.rst``). The source now sits at its
+common mode and the run lasts until A3's common mode has settled, and the
+attempts below were made with that bench at fast, where the row was still
+missed. Runs 2 to 5 are scratch runs on the schematic without wire loads.
+
+#. PMOS cascodes at 40/0.2 and a 0.85/0.3 VBPC diode that tracks them
+   (made for the passband edge, section 6) gave 0.363 V at fast, 0.162 V at
+   tt and 0.130 V at slow. Kept.
+#. Folding sources, their replicas and the VBP diode 1.5 times wider
+   (360/3, XMBP 720/3) gave 0.304 V. Not kept.
+#. Twice as wide (480/3, XMBP 960/3) gave 0.266 V, with the bias loop at
+   51.2 degrees at fast. Not kept.
+#. The same saturation voltage at a shorter length (400/2 and 480/2) gave
+   0.254 V and 0.233 V, but a shorter folding source at a higher W/L
+   raises the current mismatch. Not kept.
+#. 2.5 times as wide at the same length (600/3, XMBP 1200/3) gave 0.239 V,
+   with the bias loop at 52.8 degrees at fast and the op-amp at 59.3
+   degrees at slow. Kept, and the layout was redrawn for it.
 
 5. Fast-corner DC gain
 ======================
@@ -85,3 +103,71 @@ gain is used. The starting figure was 29.1 dB at fast.
 
 The budget is still missed at fast, because the load of about 14 kOhm per
 side bounds the gain near gm times the load.
+
+6. Passband edge spread over process
+====================================
+
+The op-amps lowered the edge by 5.9 to 7.3 % at ff and 3.7 to 4.9 % at ss,
+and the extreme crossings spanned 1.95 against the window's 1.93. The
+difference between the shifts at slow_low_passives and fast_high_passives
+was the figure tried, with the op-amp phase margin at slow beside it. The
+cause was the output resistance (``doc/failure_edge_output_resistance.rst``).
+The runs were scratch runs of the ac and opamp_loop benches.
+
+#. PMOS cascodes alone at 40/0.18, 40/0.2 and 40/0.25 gave differences of
+   1.05, 0.21 and 0.04 % at 53.6, 52.5 and 50.3 degrees. Longer cascodes up
+   to 120/0.5 cost more margin (down to 40.2 degrees). Not kept alone.
+#. Output-branch current of 80 or 120 uA with several cascodes gave 49.4
+   to 55.8 degrees and no gain in the difference. Not kept.
+#. A differential output capacitor of 7 to 13 um MIM gave 52.6 to
+   57.2 degrees, but the unity-gain frequency at fast fell to 136 MHz and
+   the ripple rose to 0.68 dB. Not kept.
+#. A bypass capacitor from each folding node to its output, 7 to 20 um MIM,
+   gave 55.7 to 79.5 degrees with the 0.25 um cascode. Kept as 9 um with
+   the 0.2 um cascode: a difference of 0.20 % on the ac bench and at least
+   59.9 degrees at every corner and crossing.
+
+7. Bias loop at low supply
+==========================
+
+The case was ff, 1.62 V, 125 C, where the bias loop kept 34.8 degrees. The
+figures are bias_loop.pm_deg there and the slow-corner bias start-up
+(wake.bias_start_us, row 1.5 us).
+
+#. Error-amplifier pair bodies to their sources: 40.3 degrees. Not kept.
+#. Pair at 40/1: 44.5 degrees. Not kept.
+#. Both together: 49.5 degrees. Not kept.
+#. Pair at 80/1: 47.6 degrees. Not kept.
+#. 40/1 with bodies to sources and 100 kOhm degeneration: at least
+   55.5 degrees and 1.17 us, but the A2 common-mode sigma at tt rose from
+   32.9 to 37.4 mV. Replaced.
+#. 80 kOhm with a 4 pF capacitor: 57.4 degrees, 1.38 us. Not kept.
+#. Half tails mirrored from VBN at 100/4, so they stay saturated at
+   1.62 V: 61.4 degrees, 1.40 us. Not kept alone.
+#. The same with 50 kOhm and 6.4 pF: 1.75 us. Not kept.
+#. Half tails from NREF at 32/8: the loop kept 18 degrees at tt. Not kept.
+#. One shared 10 uA tail: 3.15 us. Not kept.
+#. Half tails from VBN at 168/8: 7 dB of gain margin at slow. Not kept.
+#. The final design with the pair bodies on VSSA: 1.32 us against
+   0.98 us. Not kept.
+#. 500 Ohm degeneration on the folding sources: the replica lost
+   regulation at slow (-90 mV). Not kept.
+#. Half tails from VBN at 100/4, pair 40/1 with bodies to sources, 40 kOhm
+   degeneration, 72/3 loads and a 3.9 pF capacitor behind a 4.3 kOhm zero
+   resistor: 69.0 degrees at ff, 1.62 V and 0.98 us. Kept.
+
+8. Output common mode under mismatch
+====================================
+
+The rows are cm_mismatch_a1 to a3, the mean less and plus three sigma of
+each op-amp's output common mode over 32 fixed-seed samples at tt and
+slow, within 100 mV. A scratch run that shifted one device's threshold by
+its kit sigma at a time gave each contribution to A2's common mode at tt.
+
+#. The bias loop changes of section 7 cut the bias block's own share from
+   22.6 to 8.5 mV and the A2 sigma at tt from 36.3 to 28.8 mV (200 seeds).
+   The 32-sample row gave -107.2 mV at tt. Kept.
+#. Folding sources and their replicas at 296/3.7, XMBP 592/3.7 (scratch):
+   -95.9 mV at tt, but the op-amp fell to 54.5 degrees at slow. Not kept.
+#. The 600/3 folding sources of section 4: -98.0 mV at tt and -88.8 mV at
+   slow on the schematic without wire loads. Kept.
