@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
-CROSSING_CORNER := hot_res_high cold_res_low fast_hot_low_supply slow_low_passives fast_high_passives
+CROSSING_CORNER := hot_res_high,cold_res_low,fast_hot_low_supply,slow_low_passives,fast_high_passives
 
 .PHONY: all setup build test tt crossings layout plots clean
 
@@ -27,18 +27,14 @@ test: setup build layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # the whole filter at tt, bench by bench
-tt: setup build
+tt: setup build layout
 	for bench in $(TT_BENCH); do $(SIGNOFF) sim signoff/nunrc.toml $$bench --corner tt || exit 1; done
 
 # the specification's crossings, outside CI; results in build/crossings/
-crossings: setup build
+crossings: setup build layout
 	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCH); do \
-	    for corner in $(CROSSING_CORNER); do \
-	        $(SIGNOFF) sim -j 1 benches/crossings.toml $$bench --corner $$corner; \
-	    done > build/crossings/$$bench.log 2>&1 & \
-	done; wait
-	cat build/crossings/*.log
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSING_CORNER) \
+	    > build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ Xadc   outp outn vdda 0 bench_adc_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(outp) v(outn) v(vdda)
 tran 10n 4u
 let ocm1 = (v(xdut.y1p) + v(xdut.y1n))/2
 let ocm2 = (v(xdut.y2p) + v(xdut.y2n))/2

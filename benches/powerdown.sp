@@ -33,6 +33,7 @@ Xdut   inp inn outp outn ibias pd int_short vdda 0 nunrc_filter
 Xadc   outp outn vdda 0 bench_adc_load
 
 .control
+save i(vdd) i(vlogic)
 tran 2n 5u
 meas tran itotal avg i(vdd)    from=4u to=5u
 meas tran ilogic avg i(vlogic) from=4u to=5u

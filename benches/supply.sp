@@ -24,6 +24,7 @@ Xdut   inp inn outp outn ibias pd ishort vdda 0 nunrc_filter
 Xadc   outp outn vdda 0 bench_adc_load
 
 .control
+save i(vdd)
 tran 10n 5u
 meas tran iavg avg i(vdd) from=4u to=5u
 let idd = -iavg*1e3

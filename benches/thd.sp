@@ -28,6 +28,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 * the filter settles for 15 us, the last five periods are analysed
+save v(outp) v(outn) v(srcp) v(srcn)
 tran 5n 40u 0 5n
 let voutd = v(outp) - v(outn)
 let vind = v(srcp) - v(srcn)

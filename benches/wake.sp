@@ -67,6 +67,7 @@ Xadc   outp outn vdda 0 bench_adc_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(pd) v(ready) v(outp) v(outn) v(xdut.xbias.rout) i(vdd)
 tran 2n 12u
 
 * release to READY

@@ -11,9 +11,11 @@ cases through it at the worst corner, and reported only faults it could
 show with a failing case. The first review produced findings R1 to R10,
 which were fixed in the plan before any circuit was drawn. The second
 review produced cases S1 to S4, which were checked against the first-cut
-transistor circuit. No review has been held for a change of architecture
-yet, because none has been made (the input common-mode lift of the plan is
-not built).
+transistor circuit. The first whole transistor filter was then reviewed
+(findings L1 to L6), and so was the plan for the corners and the drawn
+core (findings P1 to P5). No review has been held for a change of
+architecture, because none has been made (the input common-mode lift of
+the plan is not built).
 
 The status column says what the project's own runs show today. A run
 named there is a bench of ``signoff/nunrc.toml`` (``signoff sim`` or
@@ -154,3 +156,117 @@ with the shortest bench that shows them.
      - PD must be held high until VDDA is in range and IBIAS flows. The
        rule is stated in the pin table and the sequencer notes.
      - Documentation only; no bench starts with PD low.
+
+4. Review of the first transistor filter
+========================================
+
+This review read the netlists, benches and pending list of the first
+whole filter and re-ran its benches with changed conditions. The repairs
+and the runs that cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The outside-bound run kept the 0.4 V differential input and ended
+       before A3's common mode settled (fast: 1.54 V at 172 us).
+     - major
+     - Outside run at the source common mode, lengthened until A3 moves
+       less than 5 mV over two growth constants; folding sources widened
+       to 600/3 for the upper swing at ff, 125 C.
+     - criterion bench at every corner, row cm_rail_outside_bound;
+       ``tests/test_criterion_bench.py``; attempts in ``doc/attempts.rst``
+       section 4.
+   * - L2
+     - The edge fell to 0.679 MHz at ff, 1.98 V, 125 C with high passives,
+       and the extreme crossings spanned 1.95 against 1.93.
+     - major
+     - The cause was the op-amp output resistance at ff, 125 C. PMOS
+       cascodes at 40/0.2 and a folding-node bypass capacitor make the
+       shift nearly equal at both extremes.
+     - opamp_figures and ac benches at every corner, ac at the crossings;
+       ``tests/test_nodal.py``; ``doc/failure_edge_output_resistance.rst``.
+   * - L3
+     - The bias loop kept 34.8 degrees at ff, 1.62 V, 125 C.
+     - major
+     - Error-amplifier half tails mirrored from VBN, so they stay saturated
+       at 1.62 V, pair bodies on their sources, a zero in the compensation.
+     - project row bias_loop_low_supply (VDDA = 1.62 V at every corner).
+   * - L4
+     - A second draw of 16 samples at tt gave a sigma of 32.8 mV on A2's
+       output common mode.
+     - major
+     - Bias-block share of the spread cut from 22.6 to 8.5 mV, wider
+       folding sources.
+     - project rows cm_mismatch_a1 to a3 (32 samples at tt and slow,
+       3 sigma within 100 mV).
+   * - L5
+     - The op-amp kept 56.7 degrees at slow, and any rise of gm for L2
+       would take it below 55.
+     - minor
+     - The L2 change carries its own bypass capacitors, so the margin is
+       held with the longer cascodes.
+     - opamp_loop bench at every corner and crossing.
+   * - L6
+     - RU and the capacitor sizes were typed in four files.
+     - minor
+     - The values are written once in ``circuits/nunrc_values.spice`` and
+       read by the filter top, the loop benches and the criterion code.
+     - ``tests/test_criterion.py`` (the drawn values from the netlist).
+
+5. Review of the corner and layout plan
+=======================================
+
+This review worked cases through the plan for the corners and the drawn
+core by reading, hand estimates and the criterion model, with no circuit
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P1
+     - More pair current or RU to raise gain for L2 would raise
+       ``|Gmc| R`` at slow (margin 1.61 and 1.33 at 1.4 and 1.7 times the
+       gain).
+     - blocker
+     - No rise of current or RU. The L2 fix is in the output stage.
+     - criterion bench at slow (margin 2.18 extracted).
+   * - P2
+     - Halving the VBP diode current or the VBN feed breaks the bias-loop
+       margin or the start-up rows.
+     - major
+     - The diodes, the feed and the two-half replica keep their currents.
+     - bias_loop bench, wake rows bias_startup and opamp_current_startup.
+   * - P3
+     - The drawn folding nodes add 40 to 70 fF, which takes the 1.7 degrees
+       of margin at slow.
+     - major
+     - The schematic was sized with 65 fF a node before drawing, and the
+       drawn nodes extract at 66 and 69 fF.
+     - opamp_loop bench on the extracted op-amp at every corner.
+   * - P4
+     - 50 fingers do not fit an ABBA/BAAB pair, the tail and sink fingers
+       differed, and the replica pair's bodies are not on VSSA.
+     - minor
+     - Pair in 48 fingers, tail, sinks and VBN diode in 25 um fingers,
+       replica pair in its own deep n-well.
+     - LVS of nunrc_ota and nunrc_bias in ``signoff/nunrc_core.toml``.
+   * - P5
+     - The criterion bench listed only nunrc_ota and took the bias block
+       from its schematic.
+     - minor
+     - The bench lists both cells and fails when signoff does not hand one
+       over.
+     - ``tests/test_criterion_bench.py``.

@@ -107,12 +107,12 @@ XMPBN                   pfet  200/1              10  247       charges the VBN l
 XMPBNC                  pfet  16/1               2   20        VBNC diode current
 XMBN                    nfet  1250/4             50  247       copy of one op-amp tail
 XMBNC                   nfet  3/2                1   20        VBNC 0.90 V at tt
-XMBPC                   pfet  4/1                1   20        VBPC 0.43 V at tt
-XMBP                    pfet  480/3              16  365       two folding sources, VBP pole
+XMBPC                   pfet  0.85/0.3           1   20        tracks the PMOS cascodes
+XMBP                    pfet  1200/3             80  365       two folding sources, VBP pole
 XMTRIM                  nfet  80/1               8   63        saturated at VBP = 0.25 V
 XMRIN, XMRIN2           nfet  1008/0.15          48  122       op-amp input devices, body to source
 XMRTAIL                 nfet  1250/4             50  243       op-amp tail
-XMRFOLD, XMRFOLD2       pfet  240/3              8   181       op-amp folding sources
+XMRFOLD, XMRFOLD2       pfet  600/3              40  181       op-amp folding sources
 XMRCASP, XMRCASP2       pfet  40/0.15            4   59        op-amp PMOS cascodes
 XMRCASN, XMRCASN2       nfet  20/0.5             2   59        op-amp NMOS cascodes
 XMRSINK, XMRSINK2       nfet  300/4              12  59        op-amp sinks

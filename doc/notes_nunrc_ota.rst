@@ -23,7 +23,10 @@ Each PMOS folding source carries the pair current of its side plus 59 uA
 for the output branch. The output common-mode error under mismatch is set
 by the output current balance of each op-amp against the replica, and the
 folding sources dominate it. They are long (L = 3 um) and large for that
-reason. The NMOS sinks copy the tail geometry (L = 4 um, 25 um fingers), so
+reason. Their width (600 um in 15 um fingers) lowers their saturation
+voltage so that the outputs can come within 0.25 V of VDDA at ff, 125 C
+(``doc/failure_upper_swing.rst``). The figures of sections 4 to 7 were taken
+with the earlier 240/3 folding sources, unless a table says otherwise. The NMOS sinks copy the tail geometry (L = 4 um, 25 um fingers), so
 their ratio to the tail holds over corners.
 
 The output resistance is set by the PMOS side, where the folding node is
@@ -78,7 +81,7 @@ Device                      Type  W/L (um)     nf  I (uA)    Reason for size
 ==========================  ====  ===========  ==  ========  ===================================
 XMINP, XMINN                nfet  1008/0.15    48  122       VGS 0.602 V at slow, 3.17 mS at tt
 XMTAIL                      nfet  1250/4       50  244       low output conductance at 0.2 V
-XMFOLDP, XMFOLDN            pfet  240/3        8   178       output current matching
+XMFOLDP, XMFOLDN            pfet  600/3        40  178       upper swing at fast, matching
 XMCASPP, XMCASPN            pfet  40/0.2       4   57        output resistance at ff, 125 C
 XMCASNP, XMCASNN            nfet  20/0.5       2   57        small output capacitance
 XMSINKP, XMSINKN            nfet  300/4        12  57        tail geometry, tracks the tail
