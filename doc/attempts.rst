@@ -170,4 +170,15 @@ its kit sigma at a time gave each contribution to A2's common mode at tt.
 #. Folding sources and their replicas at 296/3.7, XMBP 592/3.7 (scratch):
    -95.9 mV at tt, but the op-amp fell to 54.5 degrees at slow. Not kept.
 #. The 600/3 folding sources of section 4: -98.0 mV at tt and -88.8 mV at
-   slow on the schematic without wire loads. Kept.
+   slow on the schematic without wire loads. Kept. With the drawn op-amp
+   and bias block extracted, the whole run of ``signoff/nunrc.toml`` gave
+   -105.9 mV for A2 at tt (sigma 33.6 mV) and -118.9 mV for A3 at slow
+   (sigma 34.1 mV), so both rows are still missed.
+#. A second replica op-amp (four halves) on RU/2, so that the replica's
+   own mismatch counts half as much (scratch, schematic): -150.5 mV for A3
+   at slow and 123.4 mV for the worst of 32 samples. Not kept.
+
+The replica's folding sources and tail set the balance of every op-amp at
+once, and they contribute about 21 mV of the 28 to 34 mV sigma. A 32-sample
+draw also moves the three-sigma figure by about 10 mV between netlists
+that differ only in device order. The rows stand pending.

@@ -180,7 +180,8 @@ and the runs that cover them are listed below.
      - Outside run at the source common mode, lengthened until A3 moves
        less than 5 mV over two growth constants; folding sources widened
        to 600/3 for the upper swing at ff, 125 C.
-     - criterion bench at every corner, row cm_rail_outside_bound;
+     - criterion bench at every corner, row cm_rail_outside_bound (met,
+       0.239 V at fast extracted);
        ``tests/test_criterion_bench.py``; attempts in ``doc/attempts.rst``
        section 4.
    * - L2
@@ -205,7 +206,8 @@ and the runs that cover them are listed below.
      - Bias-block share of the spread cut from 22.6 to 8.5 mV, wider
        folding sources.
      - project rows cm_mismatch_a1 to a3 (32 samples at tt and slow,
-       3 sigma within 100 mV).
+       3 sigma within 100 mV). A1 is met; A2 (-105.9 mV at tt) and A3
+       (-118.9 mV at slow) are missed and listed in ``signoff/pending``.
    * - L5
      - The op-amp kept 56.7 degrees at slow, and any rise of gm for L2
        would take it below 55.
