@@ -22,33 +22,49 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The table below gives every row of the specification from one whole run of `signoff run signoff/nunrc.toml` (a run of `.ci/run` in a clean clone of commit c56816f on 2026-12-23). Every figure is from the transistor schematic with junction areas and estimated wire loads; no block is drawn yet, so no figure is extracted, and no model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
+The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (RUN_LINE). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. No model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.790 MHz | slow (1.138 MHz at fast) | met, schematic |
-| passband ripple | at most 0.9 dB | 0.536 dB | tt | met, schematic |
-| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -69.5 dB | slow | met, schematic |
-| criterion margin (largest stable R over R) | at least 1.5 | 2.24 | slow | met, schematic |
-| wake-up to 1 % and 20 mV | at most 6 us | 4.30 us | slow | met, schematic |
-| active supply current | at most 3.5 mA | 2.19 mA | tt | met, schematic |
-| power-down current | at most 2 uA | 0.073 uA | tt | met, schematic |
-| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 101.8 uV rms | fast | met, schematic |
-| power-down current at fast, 125 C (stretch) | at most 10 uA | 2.47 uA | fast | met, schematic |
-| passband gain at 200 kHz | -1 to 0.5 dB | -0.63 dB | tt | met, schematic |
-| attenuation at 4 MHz | at least 30 dB | 34.1 dB | fast | met, schematic |
-| op-amp phase margin, reset configuration | at least 55 deg | 56.7 deg | slow | met, schematic |
-| bias loop phase margin | at least 45 deg | 55.3 deg | fast | met, schematic |
-| bias start-up (replica within 10 mV) | at most 1.5 us | 1.25 us | slow | met, schematic |
-| op-amp current start-up (VDDA current within 5 %), project row | at most 1.5 us | 0.84 us | slow | met, schematic |
-| common mode held, R inside the bound | at most 100 mV | 10.2 mV | slow | met, schematic |
-| common mode at a rail, R outside the bound | at most 0.25 V | 0.413 V | fast (0.309 V at slow) | missed, schematic |
-| common mode under mismatch, 16 samples at tt and slow | at most 100 mV | 58.8 mV | slow sample 5 | met, schematic |
-| \|Gmc\| over Goc, project row | at least 3 | 9.09 | fast | met, schematic |
+| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.800 MHz | slow (1.186 MHz at fast) | met, extracted |
+| passband ripple | at most 0.9 dB | 0.637 dB | fast | met, extracted |
+| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -69.1 dB | slow | met, extracted |
+| criterion margin (largest stable R over R) | at least 1.5 | 2.18 | slow | met, extracted |
+| wake-up to 1 % and 20 mV | at most 6 us | 4.30 us | slow | met, extracted |
+| active supply current | at most 3.5 mA | 2.17 mA | tt | met, extracted |
+| power-down current | at most 2 uA | 0.081 uA | tt | met, extracted |
+| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 102.3 uV rms | fast | met, extracted |
+| power-down current at fast, 125 C (stretch) | at most 10 uA | 2.46 uA | fast | met, extracted |
+| passband gain at 200 kHz | -1 to 0.5 dB | -0.56 dB | tt | met, extracted |
+| attenuation at 4 MHz | at least 30 dB | 33.8 dB | fast | met, extracted |
+| op-amp phase margin, reset configuration | at least 55 deg | 56.8 deg | slow | met, extracted |
+| bias loop phase margin | at least 45 deg | 56.2 deg | fast | met, extracted |
+| bias start-up (replica within 10 mV) | at most 1.5 us | 1.33 us | slow | met, extracted |
+| common mode held, R inside the bound | at most 100 mV | 10.8 mV | slow | met, extracted |
+| common mode at a rail, R outside the bound | at most 0.25 V | 0.239 V | fast | met, extracted |
+| common mode under mismatch, 16 samples at tt and slow | at most 100 mV | 98.1 mV | slow sample 12 | met, extracted |
+| op-amp current start-up (VDDA current within 5 %), project row | at most 1.5 us | 0.77 us | slow | met, extracted |
+| \|Gmc\| over Goc, project row | at least 3 | 16.6 | fast | met, extracted |
+| bias loop phase margin at VDDA = 1.62 V, project row | at least 45 deg | 62.6 deg | fast | met, extracted |
+| wake-up at COUNT 26, project row | at most 6 us | 5.30 us | slow | met, extracted |
+| A1 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -72.5 mV | tt | met, extracted |
+| A2 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -105.9 mV | tt | missed, extracted |
+| A3 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -118.9 mV | slow | missed, extracted |
 | model edge agreement | at most 3 % | | | not built |
 | sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
 
-Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst` (the passband edge misses at ff, 1.98 V, 125 C with high passives), and the reviews of the plan in `doc/design_review.rst`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB. The binding rows call for the extracted op-amps. Until the layout exists they are met on the schematic only.
+The drawn core is signed off by `signoff run signoff/nunrc_core.toml`, which checks both cells against the kit's KLayout DRC deck and Magic's rules, matches them in LVS and holds the extracted bias loop to its 45-degree row. The figures below come from the same CI run.
+
+| Cell | Area | DRC errors | LVS | Bias loop phase margin, worst |
+|---|---|---|---|---|
+| nunrc_ota | CORE_OTA_AREA um2 | 0 | match | |
+| nunrc_bias | CORE_BIAS_AREA um2 | 0 | match | CORE_PM |
+
+Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst`, and the reviews of the plan in `doc/design_review.rst`. The layout of both cells is described in `doc/notes_nunrc_core.rst`, with its plots in `doc/nunrc_ota_layout.png` and `doc/nunrc_bias_layout.png`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB.
+
+The crossing runs (`make crossings`, outside CI) give the figures below, with the same extracted cells.
+
+CROSSING_TABLE
 
 ## 2. Pins
 
@@ -67,13 +83,14 @@ The macro's pins are listed below. Digital pins are 1.8 V CMOS on VDDA.
 
 ## 3. Use
 
-Two commands do all the set-up on a fresh machine of this kind and run the work. Each first installs the Python packages of `requirements.txt` and builds the sequencer (Icarus for the co-simulation, Yosys onto sky130_fd_sc_hd for the transistor benches).
+Two commands do all the set-up on a fresh machine of this kind and run the work. Each first installs the Python packages of `requirements.txt`, builds the sequencer (Icarus for the co-simulation, Yosys onto sky130_fd_sc_hd for the transistor benches) and draws the core layout.
 
 | Command | What it does |
 |---|---|
 | `make tt` | the main job: the whole filter on transistors at tt, bench by bench, with its figures printed |
 | `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | outside CI: the short benches at the specification's corner crossings, recorded in `doc/crossings.rst` |
+| `make layout` | draws nunrc_ota and nunrc_bias into `build/gds/` (`make plots` writes the layout PNGs of `doc/`) |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -85,6 +102,8 @@ The project needs these tools on the machine, as the `chip` machine kind has the
 | ngspice 45 | every bench, with d_cosim for the sequencer |
 | Icarus Verilog | the sequencer in the wake-up co-simulation |
 | Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
+| KLayout (Python module under `$PYTHON_EXE`) | the drawing script and the kit's DRC deck |
+| Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | SKY130 (sky130A under `PDK_ROOT`) | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd cells |
 | Python 3.11 with numpy, scipy, pytest, matplotlib | the measurement code in `nunrc/` and its tests |
 
@@ -96,13 +115,14 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a file: `nunrc_ota`, `nunrc_bias`, `nunrc_switch`, and the filter top `nunrc_filter` |
+| `circuits/` | one hand-written SPICE subcircuit a file: `nunrc_ota`, `nunrc_bias`, `nunrc_switch`, and the filter top `nunrc_filter`, with the filter's resistor lengths and capacitor sides written once in `nunrc_values.spice` |
+| `layout/` | `nunrc_core.py`, the klayout.db drawing of nunrc_ota and nunrc_bias, and `plot_layout.py`, which writes the layout PNGs |
 | `rtl/` | `nunrc_wake.sv`, the wake-up sequencer |
 | `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist |
 | `benches/` | ngspice decks, one a bench, and the bench fixtures (source, ADC load, IBIAS mirror, edge shaping) |
 | `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench |
-| `signoff/` | `nunrc.toml`, the copied locked limits `nunrc.limits.toml`, and `pending` |
+| `signoff/` | `nunrc.toml` (the whole filter), `nunrc_core.toml` (the drawn core, kind analog), the copied locked limits `nunrc.limits.toml`, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 | `doc/` | block notes, the design review record, design-failure notes and the attempts log |
 
-The planted fault `tests/faults/rq_unit_resistor.patch` draws RQ as a unit resistor, and the passband edge row must fail with it at every corner.
+The planted fault `tests/faults/rq_unit_resistor.patch` draws RQ as a unit resistor, and the passband edge row must fail with it at every corner. The planted fault `tests/faults/mim_top_via.patch` leaves out the via to each MIM top plate of the drawing, and LVS must fail with it.
