@@ -332,3 +332,29 @@ so the row needs folding sources (and the VBP diode) of lower saturation
 voltage. Halving the output-branch current brought the tt figure only to
 0.303 V and cost about 28 % of the unity-gain frequency (138 MHz at fast),
 so it was not kept.
+
+The folding sources were then widened to 600/3, and the criterion bench on
+the extracted op-amp and bias block, with the outside run at the source
+common mode, gives 0.158 V (tt), 0.125 V (slow) and 0.239 V (fast), so the
+row is met (``doc/failure_upper_swing.rst``).
+
+8. Extracted figures
+====================
+
+The figures below come from the whole run of ``signoff run
+signoff/nunrc.toml`` with nunrc_ota and nunrc_bias extracted from their
+drawing (capacitance only) and the 600/3 folding sources.
+
+======  ========  =========  ============  ==========  =============
+Corner  PM (deg)  UGF (MHz)  Loop dc (dB)  Margin      Rail (V)
+======  ========  =========  ============  ==========  =============
+tt      58.4      178        33.5          4.74        0.158
+slow    56.8      191        34.6          2.18        0.125
+fast    60.6      161        31.6          7.49        0.239
+======  ========  =========  ============  ==========  =============
+
+PM, UGF and loop dc are from the opamp_loop bench, margin and rail from the
+criterion bench (criterion.margin and criterion.rail_ocm_v). The phase
+margin at slow is 3 degrees below the 60-degree design target, because the
+wider folding sources add about 35 fF to each drawn folding node (103 and
+106 fF against the 65 fF the schematic was sized with).
