@@ -5,11 +5,13 @@ NUNRC corner crossing runs
 1. Runs
 =======
 
-The benches below were run once outside CI at the crossings that the
-specification's ranges allow, on the schematic of commit c9b01e4 plus the
-crossing configuration, with ``make crossings`` (``benches/crossings.toml``,
-results in ``build/crossings/``). Each corner is named by its process,
-supply, temperature and passives.
+The short benches were run once outside CI at the crossings that the
+specification's ranges allow, with ``make crossings``
+(``benches/crossings.toml``, log in ``build/crossings/crossings.log``), on
+the circuits of commit 5cb5c86. nunrc_ota and nunrc_bias were extracted
+from their drawing (capacitance only), and nunrc_switch, the filter's
+passives and wiring and the sequencer stayed netlists. Each corner is named
+by its process, supply, temperature and passives.
 
 ==================== ======= ====== ====== ===========
 Corner               Process VDDA   Temp   Res and cap
@@ -21,47 +23,56 @@ slow_low_passives    ss      1.62 V -40 C  low
 fast_high_passives   ff      1.98 V 125 C  high
 ==================== ======= ====== ====== ===========
 
-cm_hold, noise, supply and powerdown were not run at the crossings.
+The crossing configuration holds every row of ``signoff/nunrc.toml`` and
+two rows of its own: wake-up at COUNT 13, and wake-up with two fixed-seed
+mismatch draws. cm_hold, noise, supply and powerdown were not run at the
+crossings.
 
 2. Results
 ==========
 
-The figures of each bench at each crossing are listed below. A figure in
-bold misses its row.
+The figures of each bench at each crossing are listed below. Every one of
+the 18 rows was met at every crossing.
 
-========================  ============  ============  ===================  =================  ==================
-Figure                    hot_res_high  cold_res_low  fast_hot_low_supply  slow_low_passives  fast_high_passives
-========================  ============  ============  ===================  =================  ==================
-ac.edge_mhz               0.715         1.260         1.123                1.324              **0.679**
-ac.ripple_db              0.541         0.520         0.500                0.576              0.500
-ac.atten_4mhz_db          46.8          31.6          34.1                 30.6               47.7
-thd.thd_db                -67.3         -85.1         -53.7                -74.1              -77.2
-thd.gain_db               -0.73         -0.70         -0.93                -0.64              -0.75
-criterion.margin          4.30          5.75          7.13                 2.99               6.30
-criterion.gmc_r           0.379         0.294         0.250                0.513              0.281
-criterion.hold_ocm_mv     9.8           3.2           12.0                 10.3               2.0
-criterion.rail_ocm_v      **0.411**     **0.311**     **0.423**            **0.309**          **0.411**
-opamp_loop.pm_deg         58.1          61.9          64.2                 57.4               62.5
-opamp_loop.ugf_mhz        167           256           178                  244                190
-bias_loop.pm_deg          91.9          66.7          69.0                 86.1               76.4
-wake.settle_us            4.60          3.34          3.61                 3.37               4.60
-wake.bias_start_us        1.01          0.56          0.84                 0.85               0.91
-wake.supply_start_us      0.56          0.49          0.52                 0.63               0.51
-========================  ============  ============  ===================  =================  ==================
+=========================  ============  ============  ===================  =================  ==================
+Figure                     hot_res_high  cold_res_low  fast_hot_low_supply  slow_low_passives  fast_high_passives
+=========================  ============  ============  ===================  =================  ==================
+ac.edge_mhz                0.727         1.300         1.181                1.342              0.707
+ac.ripple_db               0.604         0.616         0.638                0.627              0.580
+ac.atten_4mhz_db           46.7          31.3          33.8                 30.5               47.5
+thd.thd_db                 -82.2         -85.4         -80.1                -73.8              -88.3
+thd.gain_db                -0.67         -0.58         -0.68                -0.60              -0.60
+criterion.margin           4.08          5.18          6.37                 2.92               5.61
+criterion.gmc_r            0.371         0.296         0.248                0.500              0.282
+criterion.hold_ocm_mv      8.7           3.1           8.9                  9.9                1.9
+criterion.rail_ocm_v       0.221         0.110         0.225                0.125              0.217
+opamp_loop.pm_deg          58.4          58.0          61.5                 55.9               62.0
+opamp_loop.ugf_mhz         135           210           151                  193                159
+bias_loop.pm_deg           81.6          62.5          62.6                 77.3               72.3
+wake.settle_us             4.59          3.32          3.59                 3.37               4.58
+wake.settle_us (COUNT 13)  4.29          3.02          3.29                 3.07               4.28
+wake.settle_us (COUNT 26)  5.59          4.32          4.59                 4.37               5.58
+wake.bias_start_us         1.02          0.75          0.87                 0.91               1.05
+wake.supply_start_us       0.63          0.52          0.55                 0.70               0.53
+=========================  ============  ============  ===================  =================  ==================
 
-3. Open cases
-=============
+The mismatch draws of wake gave a settling time within 0.01 us of the
+nominal run at every crossing, and at most 4.60 us (hot_res_high).
 
-The passband edge falls to 0.679 MHz at fast_high_passives. The passives
-alone give 0.717 MHz there, and the op-amps, whose gain with the filter load
-is about 31 dB at 125 C, lower it by a further 5 %. At slow_low_passives the
-edge is 1.324 MHz, so the two crossings span a ratio of 1.95 against the
-window's 1.93. Recentring the design edge cannot meet both, and the op-amps'
-shift at high temperature must come down first. The case is listed in
-``signoff/pending``.
+3. Close cases
+==============
 
-The bias loop first kept only 34.8 degrees at fast_hot_low_supply, where
-its crossover rose to 8.1 MHz, because the error-amplifier half tails left
-saturation at 1.62 V. The bias_loop, wake and criterion rows above were
-rerun with half tails from VBN (doc/notes_nunrc_bias.rst), and the case is
-now held at VDDA = 1.62 V at every corner by the row bias_loop_low_supply.
+The passband edge is 0.707 MHz at fast_high_passives and 1.342 MHz at
+slow_low_passives, within 1 % of either end of the window. The op-amps now
+lower the edge by nearly the same 3 % at both, so the remaining spread is
+that of the passives. The stopband attenuation at slow_low_passives is
+30.5 dB against 30 dB, and the op-amp phase margin there is 55.9 degrees
+against 55. The outside-bound common mode ends 0.225 V from VDDA at
+fast_hot_low_supply against 0.25 V.
+
+The earlier crossing run on the first schematic (commit c9b01e4) missed the
+edge at fast_high_passives (0.679 MHz), the bias loop at
+fast_hot_low_supply (34.8 degrees) and the outside-bound common mode at
+every crossing. Their repairs are in ``doc/failure_edge_output_resistance.rst``,
+``doc/failure_bias_loop_low_supply.rst``, ``doc/failure_outside_run_input.rst``
+and ``doc/failure_upper_swing.rst``.

@@ -22,34 +22,34 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (RUN_LINE). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. No model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
+The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (RUN_LINE). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. In this table "core extracted" means exactly that mix. signoff itself prints such a row as met "on the schematic", because nunrc_switch is not drawn. No model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.800 MHz | slow (1.186 MHz at fast) | met, extracted |
-| passband ripple | at most 0.9 dB | 0.637 dB | fast | met, extracted |
-| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -69.1 dB | slow | met, extracted |
-| criterion margin (largest stable R over R) | at least 1.5 | 2.18 | slow | met, extracted |
-| wake-up to 1 % and 20 mV | at most 6 us | 4.30 us | slow | met, extracted |
-| active supply current | at most 3.5 mA | 2.17 mA | tt | met, extracted |
-| power-down current | at most 2 uA | 0.081 uA | tt | met, extracted |
-| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 102.3 uV rms | fast | met, extracted |
-| power-down current at fast, 125 C (stretch) | at most 10 uA | 2.46 uA | fast | met, extracted |
-| passband gain at 200 kHz | -1 to 0.5 dB | -0.56 dB | tt | met, extracted |
-| attenuation at 4 MHz | at least 30 dB | 33.8 dB | fast | met, extracted |
-| op-amp phase margin, reset configuration | at least 55 deg | 56.8 deg | slow | met, extracted |
-| bias loop phase margin | at least 45 deg | 56.2 deg | fast | met, extracted |
-| bias start-up (replica within 10 mV) | at most 1.5 us | 1.33 us | slow | met, extracted |
-| common mode held, R inside the bound | at most 100 mV | 10.8 mV | slow | met, extracted |
-| common mode at a rail, R outside the bound | at most 0.25 V | 0.239 V | fast | met, extracted |
-| common mode under mismatch, 16 samples at tt and slow | at most 100 mV | 98.1 mV | slow sample 12 | met, extracted |
-| op-amp current start-up (VDDA current within 5 %), project row | at most 1.5 us | 0.77 us | slow | met, extracted |
-| \|Gmc\| over Goc, project row | at least 3 | 16.6 | fast | met, extracted |
-| bias loop phase margin at VDDA = 1.62 V, project row | at least 45 deg | 62.6 deg | fast | met, extracted |
-| wake-up at COUNT 26, project row | at most 6 us | 5.30 us | slow | met, extracted |
-| A1 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -72.5 mV | tt | met, extracted |
-| A2 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -105.9 mV | tt | missed, extracted |
-| A3 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -118.9 mV | slow | missed, extracted |
+| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.800 MHz | slow (1.186 MHz at fast) | met, core extracted |
+| passband ripple | at most 0.9 dB | 0.637 dB | fast | met, core extracted |
+| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -69.1 dB | slow | met, core extracted |
+| criterion margin (largest stable R over R) | at least 1.5 | 2.18 | slow | met, core extracted |
+| wake-up to 1 % and 20 mV | at most 6 us | 4.30 us | slow | met, core extracted |
+| active supply current | at most 3.5 mA | 2.17 mA | tt | met, core extracted |
+| power-down current | at most 2 uA | 0.081 uA | tt | met, core extracted |
+| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 102.3 uV rms | fast | met, core extracted |
+| power-down current at fast, 125 C (stretch) | at most 10 uA | 2.46 uA | fast | met, core extracted |
+| passband gain at 200 kHz | -1 to 0.5 dB | -0.56 dB | tt | met, core extracted |
+| attenuation at 4 MHz | at least 30 dB | 33.8 dB | fast | met, core extracted |
+| op-amp phase margin, reset configuration | at least 55 deg | 56.8 deg | slow | met, core extracted |
+| bias loop phase margin | at least 45 deg | 56.2 deg | fast | met, core extracted |
+| bias start-up (replica within 10 mV) | at most 1.5 us | 1.33 us | slow | met, core extracted |
+| common mode held, R inside the bound | at most 100 mV | 10.8 mV | slow | met, core extracted |
+| common mode at a rail, R outside the bound | at most 0.25 V | 0.239 V | fast | met, core extracted |
+| common mode under mismatch, 16 samples at tt and slow | at most 100 mV | 98.1 mV | slow sample 12 | met, core extracted |
+| op-amp current start-up (VDDA current within 5 %), project row | at most 1.5 us | 0.77 us | slow | met, core extracted |
+| \|Gmc\| over Goc, project row | at least 3 | 16.6 | fast | met, core extracted |
+| bias loop phase margin at VDDA = 1.62 V, project row | at least 45 deg | 62.6 deg | fast | met, core extracted |
+| wake-up at COUNT 26, project row | at most 6 us | 5.30 us | slow | met, core extracted |
+| A1 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -72.5 mV | tt | met, core extracted |
+| A2 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -105.9 mV | tt | missed, core extracted |
+| A3 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -118.9 mV | slow | missed, core extracted |
 | model edge agreement | at most 3 % | | | not built |
 | sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
 
@@ -62,9 +62,29 @@ The drawn core is signed off by `signoff run signoff/nunrc_core.toml`, which che
 
 Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst`, and the reviews of the plan in `doc/design_review.rst`. The layout of both cells is described in `doc/notes_nunrc_core.rst`, with its plots in `doc/nunrc_ota_layout.png` and `doc/nunrc_bias_layout.png`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB.
 
-The crossing runs (`make crossings`, outside CI) give the figures below, with the same extracted cells.
+The crossing runs (`make crossings`, outside CI, on the circuits of commit 5cb5c86) give the figures below, with the same extracted cells.
 
-CROSSING_TABLE
+| Figure | hot_res_high | cold_res_low | fast_hot_low_supply | slow_low_passives | fast_high_passives |
+|---|---|---|---|---|---|
+| ac.edge_mhz | 0.727 | 1.300 | 1.181 | 1.342 | 0.707 |
+| ac.ripple_db | 0.604 | 0.616 | 0.638 | 0.627 | 0.580 |
+| ac.atten_4mhz_db | 46.7 | 31.3 | 33.8 | 30.5 | 47.5 |
+| thd.thd_db | -82.2 | -85.4 | -80.1 | -73.8 | -88.3 |
+| thd.gain_db | -0.67 | -0.58 | -0.68 | -0.60 | -0.60 |
+| criterion.margin | 4.08 | 5.18 | 6.37 | 2.92 | 5.61 |
+| criterion.gmc_r | 0.371 | 0.296 | 0.248 | 0.500 | 0.282 |
+| criterion.hold_ocm_mv | 8.7 | 3.1 | 8.9 | 9.9 | 1.9 |
+| criterion.rail_ocm_v | 0.221 | 0.110 | 0.225 | 0.125 | 0.217 |
+| opamp_loop.pm_deg | 58.4 | 58.0 | 61.5 | 55.9 | 62.0 |
+| opamp_loop.ugf_mhz | 135 | 210 | 151 | 193 | 159 |
+| bias_loop.pm_deg | 81.6 | 62.5 | 62.6 | 77.3 | 72.3 |
+| wake.settle_us | 4.59 | 3.32 | 3.59 | 3.37 | 4.58 |
+| wake.settle_us (COUNT 13) | 4.29 | 3.02 | 3.29 | 3.07 | 4.28 |
+| wake.settle_us (COUNT 26) | 5.59 | 4.32 | 4.59 | 4.37 | 5.58 |
+| wake.bias_start_us | 1.02 | 0.75 | 0.87 | 0.91 | 1.05 |
+| wake.supply_start_us | 0.63 | 0.52 | 0.55 | 0.70 | 0.53 |
+
+Every row held at every crossing. Wake-up was also run at COUNT 13 and with two mismatch draws at each crossing (at most 4.60 us).
 
 ## 2. Pins
 
