@@ -22,7 +22,7 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (RUN_LINE). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. In this table "core extracted" means exactly that mix. signoff itself prints such a row as met "on the schematic", because nunrc_switch is not drawn. No model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
+The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (a run of `.ci/run` in a clean clone of commit f46f8ff on 2026-12-24, with the locked limits beside it, 22 min 46 s on 8 cores). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. In this table "core extracted" means exactly that mix. signoff itself prints such a row as met "on the schematic", because nunrc_switch is not drawn. No model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -53,12 +53,12 @@ The table below gives every row of the specification and every project row from 
 | model edge agreement | at most 3 % | | | not built |
 | sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
 
-The drawn core is signed off by `signoff run signoff/nunrc_core.toml`, which checks both cells against the kit's KLayout DRC deck and Magic's rules, matches them in LVS and holds the extracted bias loop to its 45-degree row. The figures below come from the same CI run.
+The drawn core is checked by `signoff run signoff/nunrc_core.toml`, which runs both cells through the kit's KLayout DRC deck and Magic's rules, matches them in LVS and holds the extracted bias loop to its 45-degree row (56.2 degrees worst, at fast). In the same CI run it ended SIGNOFF PASS, and its figures are listed below.
 
-| Cell | Area | DRC errors | LVS | Bias loop phase margin, worst |
+| Cell | Area | Extracted wiring | DRC errors | LVS |
 |---|---|---|---|---|
-| nunrc_ota | CORE_OTA_AREA um2 | 0 | match | |
-| nunrc_bias | CORE_BIAS_AREA um2 | 0 | match | CORE_PM |
+| nunrc_ota | 47,510 um2 (168.8 x 281.5 um) | 2.18 pF | 0 | match |
+| nunrc_bias | 110,110 um2 (174.8 x 630.1 um) | 5.05 pF | 0 | match |
 
 Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst`, and the reviews of the plan in `doc/design_review.rst`. The layout of both cells is described in `doc/notes_nunrc_core.rst`, with its plots in `doc/nunrc_ota_layout.png` and `doc/nunrc_bias_layout.png`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB.
 
