@@ -264,3 +264,26 @@ lowers the 200-seed sigma of A2 at tt to 23.9 mV and of A3 at slow to
 26.0 mV. The larger gates slow the VBP line, and the bias loop then keeps
 only 45.3 degrees at fast. With XCCOMP at 5 pF and XRZERO at L = 10 um it
 keeps 58.8 degrees, but the wake start-up at slow grows to 1.53 us.
+
+6. Extracted figures
+====================
+
+The tables of sections 4 and 5 were taken on the schematic with the 240/3
+folding sources. The folding sources, their replicas and the VBP diode were
+then widened to 600/3 and 1200/3 (``doc/failure_upper_swing.rst``), and the
+block was drawn. The figures below come from the clean-clone CI run of
+commit f46f8ff (``signoff run signoff/nunrc.toml``), with nunrc_ota and
+nunrc_bias extracted.
+
+================================  =======  =======  =======
+Figure                            tt       slow     fast
+================================  =======  =======  =======
+bias_loop.pm_deg                  71.1     87.5     56.2
+bias_loop.pm_deg at 1.62 V        78.0     87.5     62.6
+wake.bias_start_us                0.95     1.33     0.89
+cm_hold.ocm2_mv, mean less 3 s    -105.9   -89.7    n/a
+cm_hold.ocm3_mv, mean less 3 s    -98.6    -118.9   n/a
+================================  =======  =======  =======
+
+Mismatch is sampled at tt and slow only. A2 at tt and A3 at slow miss their
+rows, which stand in ``signoff/pending``.
