@@ -9,7 +9,7 @@ TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
 CROSSING_CORNER := hot_res_high,cold_res_low,fast_hot_low_supply,slow_low_passives,fast_high_passives
 
-.PHONY: all setup build test tt crossings layout plots clean
+.PHONY: all setup build test tt crossings layout plots datasheet clean
 
 all: build
 
@@ -50,6 +50,17 @@ layout:
 # doc/ PNGs, committed
 plots: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/gds doc
+
+# ------------------------------------------------------------------------------
+# Datasheet table and curves from a whole run of signoff/nunrc.toml
+# ------------------------------------------------------------------------------
+RUN       ?= build/signoff/nunrc
+RUN_LABEL ?=
+
+datasheet:
+	@test -n "$(RUN_LABEL)" || { echo "make datasheet: RUN_LABEL must name the run" >&2; exit 1; }
+	$(PYTHON) -m nunrc.datasheet_table signoff/nunrc.toml $(RUN) doc/datasheet.rst --label "$(RUN_LABEL)"
+	$(PYTHON) -m nunrc.datasheet_plots $(RUN)/spec doc --label "$(RUN_LABEL)"
 
 # ------------------------------------------------------------------------------
 # Wake sequencer RTL and synthesis

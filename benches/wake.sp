@@ -67,7 +67,7 @@ Xadc   outp outn vdda 0 bench_adc_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(pd) v(ready) v(outp) v(outn) v(xdut.xbias.rout) i(vdd)
+save v(pd) v(int_short) v(ready) v(outp) v(outn) v(xdut.xbias.rout) i(vdd)
 tran 2n 12u
 
 * release to READY
@@ -77,12 +77,14 @@ meas tran tready when v(ready)=$&half rise=1
 let ready_us = (tready - tpd)*1e6
 echo "ready_us = $&ready_us"
 
-* waveforms for the settling figures
+* settling and timing waveforms
 let vpd    = v(pd)
+let vshort = v(int_short)
+let vready = v(ready)
 let voutd  = v(outp) - v(outn)
 let voutcm = (v(outp) + v(outn))/2
 let vrep   = v(xdut.xbias.rout)
 let idd    = -i(vdd)
-wrdata wake.txt vpd voutd voutcm vrep idd
+wrdata wake.txt vpd vshort vready voutd voutcm vrep idd
 .endc
 .end
