@@ -57,7 +57,7 @@ plots: layout
 RTL_DIR   := build/rtl
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: rtl synth
+.PHONY: rtl synth sequencer
 
 rtl: $(RTL_DIR)/nunrc_wake.vvp
 
@@ -75,3 +75,7 @@ $(RTL_DIR)/nunrc_wake_synth.json: rtl/nunrc_wake.sv flow/nunrc_wake_synth.tcl | 
 
 $(RTL_DIR)/nunrc_wake_cells.spice: $(RTL_DIR)/nunrc_wake_synth.json flow/cells_to_spice.py
 	$(PYTHON) flow/cells_to_spice.py $< $(CELL_SPICE) $@
+
+# self-checking, power-up and reset benches in Icarus; logs in build/sequencer/
+sequencer:
+	PDK_ROOT=$(PDK_ROOT) SIGNOFF_DIR=build/sequencer $(PYTHON) -m nunrc.sequencer_bench

@@ -5,6 +5,9 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out_dir build/rtl
+if {[info exists ::env(WAKE_SYNTH_DIR)]} {
+    set out_dir $::env(WAKE_SYNTH_DIR)
+}
 
 # read
 read_liberty -lib $liberty
