@@ -51,7 +51,8 @@ The table below gives every row of the specification and every project row from 
 | A2 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -105.9 mV | tt | missed, core extracted |
 | A3 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -118.9 mV | slow | missed, core extracted |
 | model edge agreement | at most 3 % | | | not built |
-| sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
+| sequencer bench and reset test | 0 failures, 0 unknown | 0 failures, 0 unknown | tt only (logic) | met in `signoff sim signoff/nunrc.toml sequencer` on commit 6e7226f, not part of that run |
+| sequencer route, setup and hold slack | 0 violations, slack at least 0 | | | not built |
 
 The drawn core is checked by `signoff run signoff/nunrc_core.toml`, which runs both cells through the kit's KLayout DRC deck and Magic's rules, matches them in LVS and holds the extracted bias loop to its 45-degree row (56.2 degrees worst, at fast). In the same CI run it ended SIGNOFF PASS, and its figures are listed below.
 
@@ -111,6 +112,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | outside CI: the short benches at the specification's corner crossings, recorded in `doc/crossings.rst` |
 | `make layout` | draws nunrc_ota and nunrc_bias into `build/gds/` (`make plots` writes the layout PNGs of `doc/`) |
+| `make sequencer` | the sequencer's Icarus testbench, power-up bench and reset test, with logs in `build/sequencer/` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -120,8 +122,8 @@ The project needs these tools on the machine, as the `chip` machine kind has the
 |---|---|
 | `signoff` | the project's sign-off. It runs the benches at the three corners and with mismatch, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is listed in `signoff/pending` |
 | ngspice 45 | every bench, with d_cosim for the sequencer |
-| Icarus Verilog | the sequencer in the wake-up co-simulation |
-| Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
+| Icarus Verilog | the sequencer in the wake-up co-simulation, and its testbenches |
+| Yosys | synthesis of the sequencer onto sky130_fd_sc_hd, also inside the sequencer bench |
 | KLayout (Python module under `$PYTHON_EXE`) | the drawing script and the kit's DRC deck |
 | Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | SKY130 (sky130A under `PDK_ROOT`) | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd cells |
@@ -139,10 +141,10 @@ The folders are listed below.
 | `layout/` | `nunrc_core.py`, the klayout.db drawing of nunrc_ota and nunrc_bias, and `plot_layout.py`, which writes the layout PNGs |
 | `rtl/` | `nunrc_wake.sv`, the wake-up sequencer |
 | `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist |
-| `benches/` | ngspice decks, one a bench, and the bench fixtures (source, ADC load, IBIAS mirror, edge shaping) |
-| `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench |
+| `benches/` | ngspice decks, one a bench, the bench fixtures (source, ADC load, IBIAS mirror, edge shaping), and the sequencer's SystemVerilog testbenches |
+| `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model, the criterion bench and the sequencer bench |
 | `signoff/` | `nunrc.toml` (the whole filter), `nunrc_core.toml` (the drawn core, kind analog), the copied locked limits `nunrc.limits.toml`, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 | `doc/` | block notes, the design review record, design-failure notes and the attempts log |
 
-The planted fault `tests/faults/rq_unit_resistor.patch` draws RQ as a unit resistor, and the passband edge row must fail with it at every corner. The planted fault `tests/faults/mim_top_via.patch` leaves out the via to each MIM top plate of the drawing, and LVS must fail with it.
+The planted fault `tests/faults/rq_unit_resistor.patch` draws RQ as a unit resistor, and the passband edge row must fail with it at every corner. The planted fault `tests/faults/mim_top_via.patch` leaves out the via to each MIM top plate of the drawing, and LVS must fail with it. The planted fault `tests/faults/short_count_off_by_one.patch` holds INT_SHORT one cycle too long, and the sequencer bench row must fail with it.
