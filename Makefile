@@ -52,12 +52,12 @@ plots: layout
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/plot_layout.py build/gds doc
 
 # ------------------------------------------------------------------------------
-# Wake sequencer RTL and synthesis
+# Wake sequencer RTL, synthesis and layout
 # ------------------------------------------------------------------------------
 RTL_DIR   := build/rtl
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: rtl synth
+.PHONY: rtl synth flow
 
 rtl: $(RTL_DIR)/nunrc_wake.vvp
 
@@ -75,3 +75,9 @@ $(RTL_DIR)/nunrc_wake_synth.json: rtl/nunrc_wake.sv flow/nunrc_wake_synth.tcl | 
 
 $(RTL_DIR)/nunrc_wake_cells.spice: $(RTL_DIR)/nunrc_wake_synth.json flow/cells_to_spice.py
 	$(PYTHON) flow/cells_to_spice.py $< $(CELL_SPICE) $@
+
+# routed layout by the stock OpenROAD flow; output in build/flow/
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/nunrc_wake_flow.py
