@@ -51,7 +51,8 @@ The table below gives every row of the specification and every project row from 
 | A2 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -105.9 mV | tt | missed, core extracted |
 | A3 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -118.9 mV | slow | missed, core extracted |
 | model edge agreement | at most 3 % | | | not built |
-| sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
+| sequencer bench, reset test | 0 failures, 0 unknown | | | not built |
+| sequencer route, setup and hold slack (5 % derate) | 0 violations, slack at least 0 | 0, 76.92 ns, 0.165 ns | slow setup, fast hold | met, routed layout; not part of that run, from `signoff sim signoff/nunrc.toml flow` on commit ed17af2 (`doc/notes_nunrc_wake.rst` section 8) |
 
 The drawn core is checked by `signoff run signoff/nunrc_core.toml`, which runs both cells through the kit's KLayout DRC deck and Magic's rules, matches them in LVS and holds the extracted bias loop to its 45-degree row (56.2 degrees worst, at fast). In the same CI run it ended SIGNOFF PASS, and its figures are listed below.
 
@@ -111,6 +112,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | outside CI: the short benches at the specification's corner crossings, recorded in `doc/crossings.rst` |
 | `make layout` | draws nunrc_ota and nunrc_bias into `build/gds/` (`make plots` writes the layout PNGs of `doc/`) |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow into `build/flow/` and prints its DRC count and worst slacks, as the `flow` bench does |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -122,6 +124,7 @@ The project needs these tools on the machine, as the `chip` machine kind has the
 | ngspice 45 | every bench, with d_cosim for the sequencer |
 | Icarus Verilog | the sequencer in the wake-up co-simulation |
 | Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
+| OpenROAD-flow-scripts with OpenROAD (under `FLOW_HOME`) | place and route of the sequencer on platform sky130hd, and its final timing at each corner |
 | KLayout (Python module under `$PYTHON_EXE`) | the drawing script and the kit's DRC deck |
 | Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | SKY130 (sky130A under `PDK_ROOT`) | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd cells |
@@ -138,7 +141,7 @@ The folders are listed below.
 | `circuits/` | one hand-written SPICE subcircuit a file: `nunrc_ota`, `nunrc_bias`, `nunrc_switch`, and the filter top `nunrc_filter`, with the filter's resistor lengths and capacitor sides written once in `nunrc_values.spice` |
 | `layout/` | `nunrc_core.py`, the klayout.db drawing of nunrc_ota and nunrc_bias, and `plot_layout.py`, which writes the layout PNGs |
 | `rtl/` | `nunrc_wake.sv`, the wake-up sequencer |
-| `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist |
+| `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist, and the sequencer's OpenROAD flow: `config.mk`, `nunrc_wake.sdc`, `nunrc_wake_flow.py` and the per-corner timing script `nunrc_wake_sta.tcl` |
 | `benches/` | ngspice decks, one a bench, and the bench fixtures (source, ADC load, IBIAS mirror, edge shaping) |
 | `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench |
 | `signoff/` | `nunrc.toml` (the whole filter), `nunrc_core.toml` (the drawn core, kind analog), the copied locked limits `nunrc.limits.toml`, and `pending` |
