@@ -63,12 +63,12 @@ datasheet:
 	$(PYTHON) -m nunrc.datasheet_plots $(RUN)/spec doc --label "$(RUN_LABEL)"
 
 # ------------------------------------------------------------------------------
-# Wake sequencer RTL and synthesis
+# Wake sequencer RTL, synthesis and layout
 # ------------------------------------------------------------------------------
 RTL_DIR   := build/rtl
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: rtl synth sequencer
+.PHONY: rtl synth sequencer flow
 
 rtl: $(RTL_DIR)/nunrc_wake.vvp
 
@@ -90,3 +90,9 @@ $(RTL_DIR)/nunrc_wake_cells.spice: $(RTL_DIR)/nunrc_wake_synth.json flow/cells_t
 # self-checking, power-up and reset benches in Icarus; logs in build/sequencer/
 sequencer:
 	PDK_ROOT=$(PDK_ROOT) SIGNOFF_DIR=build/sequencer $(PYTHON) -m nunrc.sequencer_bench
+
+# routed layout by the stock OpenROAD flow; output in build/flow/
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) $(PYTHON) flow/nunrc_wake_flow.py
