@@ -181,4 +181,17 @@ its kit sigma at a time gave each contribution to A2's common mode at tt.
 The replica's folding sources and tail set the balance of every op-amp at
 once, and they contribute about 21 mV of the 28 to 34 mV sigma. A 32-sample
 draw also moves the three-sigma figure by about 10 mV between netlists
-that differ only in device order. The rows stand pending.
+that differ only in device order.
+
+An estimate from these figures shows how far the rows are. Without the
+replica's 21 mV, A3 at slow keeps about 27 mV of sigma from its own devices
+and its mean of -16.6 mV, which gives about -97 mV. The replica's share
+must therefore fall by three times or more, to 7 mV, before A3 meets the
+row. Scaling the replica's width and current by nine would do it, but adds
+about 2 mA to a supply of 2.17 mA against the 3.5 mA limit. Scaling its
+width and length at the same current would do it too, but the replica's
+folding sources and tail would then no longer match the op-amps' devices
+in length, so the bias loop would set every op-amp's current with a
+process- and temperature-dependent error. Larger op-amp devices cost phase
+margin, as attempt 2 shows. The rows therefore stand pending as out of
+reach, with the records of the four attempts in signoff/nunrc.toml.
