@@ -188,7 +188,7 @@ replica's 21 mV, A3 at slow keeps about 27 mV of sigma from its own devices
 and its mean of -16.6 mV, which gives about -97 mV. The replica's share
 must therefore fall by three times or more, to 7 mV, before A3 meets the
 row. Scaling the replica's width and current by nine would do it, but adds
-about 2 mA to a supply of 2.17 mA against the 3.5 mA limit. Scaling its
+2 to 3 mA to a supply of 2.17 mA against the 3.5 mA limit. Scaling its
 width and length at the same current would do it too, but the replica's
 folding sources and tail would then no longer match the op-amps' devices
 in length, so the bias loop would set every op-amp's current with a
