@@ -4,12 +4,13 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+OPENVAF  ?= openvaf
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
 CROSSING_CORNER := hot_res_high,cold_res_low,fast_hot_low_supply,slow_low_passives,fast_high_passives
 
-.PHONY: all setup build test tt crossings layout plots clean
+.PHONY: all setup build test tt crossings layout plots model model-records clean
 
 all: build
 
@@ -19,7 +20,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-build: rtl synth
+build: rtl synth model
 
 # unit tests, then every sign-off configuration whole
 test: setup build layout
@@ -75,3 +76,21 @@ $(RTL_DIR)/nunrc_wake_synth.json: rtl/nunrc_wake.sv flow/nunrc_wake_synth.tcl | 
 
 $(RTL_DIR)/nunrc_wake_cells.spice: $(RTL_DIR)/nunrc_wake_synth.json flow/cells_to_spice.py
 	$(PYTHON) flow/cells_to_spice.py $< $(CELL_SPICE) $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A filter model
+# ------------------------------------------------------------------------------
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/nunrc_filter.osdi
+
+$(MODEL_DIR):
+	mkdir -p $@
+
+$(MODEL_DIR)/nunrc_filter.osdi: model/nunrc_filter.va | $(MODEL_DIR)
+	$(OPENVAF) $< -o $@
+
+# outside CI: stability map, stopband and THD records of the model at tt,
+# slow and fast, written into doc/notes_model.rst and doc/stability_map.png
+model-records: setup build layout
+	$(PYTHON) -m nunrc.model_records

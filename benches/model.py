@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# model.py  Verilog-A model bench at one corner
+# ------------------------------------------------------------------------------
+import math
+import sys
+
+from nunrc import criterion, model
+from nunrc.criterion_bench import environment, run_ngspice
+
+OUTPUT_CAP = 0.3e-12   # per op-amp, as the criterion bench estimates it
+
+
+def main():
+    env = environment()
+    folder = env["dir"]
+
+    # block figures at the corner
+    run_ngspice(folder, "block", model.block_deck(env))
+    figures = model.block_figures(folder)
+    parameters = model.model_parameters(figures, env["vdd"], model.wire_capacitances())
+    model.write_parameters(folder / "model_parameters.json", parameters)
+    print(f"gain_db = {20 * math.log10(parameters['gain']):.4g}")
+    print(f"rout_kohm = {parameters['rout'] / 1e3:.4g}")
+    print(f"fu_mhz = {parameters['fu'] / 1e6:.4g}")
+    print(f"fp2_mhz = {parameters['fp2'] / 1e6:.4g}")
+    print(f"cin_ff = {parameters['cin'] * 1e15:.4g}")
+    print(f"gmc_uav = {parameters['gmc'] * 1e6:.4g}")
+    print(f"goc_uav = {parameters['goc'] * 1e6:.4g}")
+    print(f"ru_kohm = {parameters['ru'] / 1e3:.4g}")
+
+    # transistor filter
+    run_ngspice(folder, "transistor_ac", model.filter_deck(env))
+    transistors = model.ac_response(folder / "transistor_ac.txt")
+
+    # model filter
+    response = model.model_response(folder, parameters)
+    print(f"transistor_edge_mhz = {transistors.edge_hz / 1e6:.5g}")
+    print(f"edge_mhz = {response.edge_hz / 1e6:.5g}")
+    print(f"edge_error_pct = {model.edge_error_pct(response.edge_hz, transistors.edge_hz):.3g}")
+    print(f"ripple_db = {response.ripple_db:.4g}")
+    print(f"atten_4mhz_db = {response.atten_4mhz_db:.4g}")
+
+    # largest stable R, model against criterion code
+    bound = model.largest_stable_r(folder, parameters)
+    if math.isinf(bound):
+        raise model.ModelError(f"the model is stable up to {model.SEARCH_LIMIT:g} RU, so no bound")
+    reference = criterion.largest_stable_r(
+        parameters["gmc"], parameters["goc"], c1=parameters["c1"], ca=parameters["cab"],
+        cb=parameters["cab"], output_capacitance=OUTPUT_CAP)
+    if math.isinf(reference):
+        raise model.ModelError("the criterion code sets no bound")
+    print(f"rmax_kohm = {bound / 1e3:.4g}")
+    print(f"criterion_rmax_kohm = {reference / 1e3:.4g}")
+    print(f"rmax_error_pct = {100 * abs(bound / reference - 1):.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,277 @@
+# ------------------------------------------------------------------------------
+# test_model.py  Verilog-A model bench function tests
+# ------------------------------------------------------------------------------
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nunrc import criterion, model, nodal
+from nunrc.model import ModelError
+from nunrc.waveform import read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+FAST = CASES / "model_parameters_fast.json"
+
+# one op-amp and its passives, as the block bench would see them
+GM, GOUT, COUT, CIN, FP2 = 2.86e-3, 2.75e-6, 112e-15, 1.72e-12, 160e6
+GMC, GOC = -9.1e-6, 0.35e-6
+RU, RIN, RQ, C1, CA = 35.0e3, 34.0e3, 59.7e3, 7.27e-12, 4.26e-12
+ADC_R, ADC_C = 640.0, 2.08e-12
+
+
+def write_complex(path, frequency, columns):
+    names = ["frequency"] + [name for name in columns for _ in range(2)]
+    lines = [" " + "  ".join(names)]
+    for row, f in enumerate(frequency):
+        values = [f"{f:.10e}"]
+        for value in columns.values():
+            values += [f"{value[row].real:.10e}", f"{value[row].imag:.10e}"]
+        lines.append(" " + "  ".join(values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def block_sweeps(folder, gout=GOUT, skip=None):
+    frequency = np.array([10, 100, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+    s = 2j * np.pi * frequency
+    zero = np.zeros_like(s)
+    runs = {
+        "passives": {
+            "iru": -1 / RU + zero, "irin": -1 / RIN + zero, "irq": -1 / RQ + zero,
+            "ic1": -s * C1, "ica": -s * CA, "iadc": -1 / (ADC_R + 1 / (s * ADC_C))},
+        "dm_input": {"iout": GM / (1 + s / (2 * np.pi * FP2)), "iout_cm": zero, "iin": -s * CIN},
+        "dm_output": {"iout": -(gout + s * COUT), "iout_cm": zero, "iin": zero},
+        "cm_input": {"iout": zero, "iout_cm": GMC + zero, "iin": zero},
+        "cm_output": {"iout": zero, "iout_cm": -GOC + zero, "iin": zero},
+    }
+    for name, columns in runs.items():
+        if name != skip:
+            write_complex(Path(folder) / f"{name}.txt", frequency, columns)
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+def test_block_figures_known_op_amp(tmp_path):
+    block_sweeps(tmp_path)
+    figures = model.block_figures(tmp_path)
+    assert figures["gm"] == pytest.approx(GM / (1 + (1e4 / FP2) ** 2), rel=1e-6)
+    assert figures["gout"] == pytest.approx(GOUT, rel=1e-9)
+    assert figures["cout"] == pytest.approx(COUT, rel=1e-9)
+    assert figures["cin"] == pytest.approx(CIN, rel=1e-9)
+    assert figures["gmc"] == pytest.approx(GMC, rel=1e-9)
+    assert figures["goc"] == pytest.approx(GOC, rel=1e-9)
+    for name, value in (("ru", RU), ("rin", RIN), ("rq", RQ), ("c1", C1), ("ca", CA),
+                        ("adc_r", ADC_R), ("adc_c", ADC_C)):
+        assert figures[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_model_parameters_from_figures(tmp_path):
+    block_sweeps(tmp_path)
+    figures = model.block_figures(tmp_path)
+    parameters = model.model_parameters(figures, 1.8, model.wire_capacitances())
+    assert parameters["gain"] == pytest.approx(GM / GOUT, rel=1e-6)
+    assert parameters["rout"] == pytest.approx(1 / GOUT, rel=1e-9)
+    assert parameters["fu"] == pytest.approx(GM / (2 * math.pi * COUT), rel=1e-6)
+    assert parameters["fp2"] == pytest.approx(FP2, rel=1e-6)
+    assert parameters["gmc"] == pytest.approx(GMC) and parameters["goc"] == pytest.approx(GOC)
+    assert parameters["cab"] == pytest.approx(CA)
+
+
+def test_block_figures_reject_a_negative_output_conductance(tmp_path):
+    block_sweeps(tmp_path, gout=-GOUT)
+    with pytest.raises(ModelError):
+        model.block_figures(tmp_path)
+
+
+def test_block_figures_need_every_sweep(tmp_path):
+    block_sweeps(tmp_path, skip="cm_output")
+    with pytest.raises(ValueError):
+        model.block_figures(tmp_path)
+
+
+def test_block_figures_reject_a_garbled_sweep(tmp_path):
+    block_sweeps(tmp_path)
+    path = tmp_path / "dm_input.txt"
+    path.write_text(path.read_text().replace("e-03", "e-0x", 1))
+    with pytest.raises(ValueError):
+        model.block_figures(tmp_path)
+
+
+def test_at_frequency_needs_the_point():
+    data = {"frequency": np.array([10.0, 100.0]), "iout": np.array([1 + 1j, 2 + 0j])}
+    assert model.at_frequency(data, "iout", 100.0) == 2
+    with pytest.raises(ModelError):
+        model.at_frequency(data, "iout", 1e3)
+    with pytest.raises(ModelError):
+        model.at_frequency({"frequency": data["frequency"], "iout": np.ones(2)}, "iout", 10.0)
+
+
+def test_second_pole_from_phase():
+    assert model.second_pole(-math.atan(100e6 / 160e6)) == pytest.approx(160e6, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.second_pole(0.3)
+
+
+# ------------------------------------------------------------------------------
+# Netlist wire estimates and parameter files
+# ------------------------------------------------------------------------------
+def test_wire_estimates_of_the_filter():
+    assert model.wire_capacitances() == pytest.approx({"cwx": 20e-15, "cwy": 40e-15, "cwout": 60e-15})
+
+
+def test_wire_estimates_must_agree(tmp_path):
+    text = model.FILTER_PATH.read_text().replace("cwx2n x2n VSSA 20f", "cwx2n x2n VSSA 25f")
+    (tmp_path / "filter.spice").write_text(text)
+    with pytest.raises(ModelError):
+        model.wire_capacitances(tmp_path / "filter.spice")
+
+
+def test_wire_estimates_must_be_present(tmp_path):
+    text = model.FILTER_PATH.read_text().replace("cwoutp OUTP VSSA 60f", "")
+    (tmp_path / "filter.spice").write_text(text)
+    with pytest.raises(ModelError):
+        model.wire_capacitances(tmp_path / "filter.spice")
+
+
+def test_parameters_round_trip(tmp_path):
+    parameters = model.read_parameters(FAST)
+    model.write_parameters(tmp_path / "copy.json", parameters)
+    assert model.read_parameters(tmp_path / "copy.json") == parameters
+
+
+def test_parameters_need_every_value(tmp_path):
+    parameters = json.loads(FAST.read_text())
+    del parameters["gmc"]
+    (tmp_path / "bad.json").write_text(json.dumps(parameters))
+    with pytest.raises(ModelError):
+        model.read_parameters(tmp_path / "bad.json")
+
+
+@pytest.mark.parametrize("name, value", [("goc", "0.4e-6"), ("ru", float("nan")), ("gain", True)])
+def test_parameters_reject_bad_values(tmp_path, name, value):
+    parameters = dict(json.loads(FAST.read_text()), **{name: value})
+    (tmp_path / "bad.json").write_text(json.dumps(parameters))
+    with pytest.raises(ModelError):
+        model.read_parameters(tmp_path / "bad.json")
+
+
+def test_parameters_reject_garbled_file(tmp_path):
+    (tmp_path / "bad.json").write_text('{"gain": 600,')
+    with pytest.raises(ModelError):
+        model.read_parameters(tmp_path / "bad.json")
+    with pytest.raises(ModelError):
+        model.read_parameters(tmp_path / "missing.json")
+
+
+# ------------------------------------------------------------------------------
+# Edge error
+# ------------------------------------------------------------------------------
+def test_edge_error_both_orders():
+    assert model.edge_error_pct(0.97e6, 1.00e6) == pytest.approx(3.0, rel=1e-9)
+    assert model.edge_error_pct(1.00e6, 0.97e6) == pytest.approx(100 * 0.03 / 0.97, rel=1e-9)
+
+
+def test_edge_error_needs_positive_edges():
+    with pytest.raises(ModelError):
+        model.edge_error_pct(1e6, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Growth rate and stability search
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("rate", [5e4, -5e4])
+def test_growth_rate_of_one_mode(rate):
+    time = np.linspace(0, 40e-6, 2001)
+    assert model.growth_rate(time, 1e-3 * np.exp(rate * time)) == pytest.approx(rate, rel=1e-3)
+
+
+def test_growth_rate_keeps_the_slowest_mode():
+    time = np.linspace(0, 40e-6, 2001)
+    response = 1.0 * np.exp(-1e6 * time) - 1e-3 * np.exp(-2e4 * time)
+    assert model.growth_rate(time, response) == pytest.approx(-2e4, rel=1e-3)
+    response = 1e-3 * np.exp(-2e4 * time) + 1.0 * np.exp(-1e6 * time)
+    assert model.growth_rate(time, response) == pytest.approx(-2e4, rel=1e-3)
+
+
+def test_growth_rate_of_a_damped_oscillation():
+    time = np.linspace(0, 40e-6, 8001)
+    response = np.exp(-3e4 * time) * np.cos(2 * np.pi * 2e6 * time)
+    assert model.growth_rate(time, response) == pytest.approx(-3e4, rel=0.02)
+
+
+def test_growth_rate_below_the_floor():
+    time = np.linspace(0, 40e-6, 4001)
+    rate = model.growth_rate(time, np.exp(-2e6 * time))
+    assert rate == pytest.approx(-2e6, rel=0.01)
+
+
+@pytest.mark.parametrize("response", [
+    np.full(100, 1e-12),
+    np.concatenate((np.ones(50), np.full(50, np.nan))),
+])
+def test_growth_rate_rejects_unusable_records(response):
+    with pytest.raises(ModelError):
+        model.growth_rate(np.linspace(0, 40e-6, 100), response)
+
+
+def test_growth_rate_rejects_time_running_backwards():
+    time = np.linspace(0, 40e-6, 100)[::-1]
+    with pytest.raises(ModelError):
+        model.growth_rate(time, np.ones(100))
+
+
+def test_first_unstable_scale_known_crossing():
+    assert model.first_unstable_scale(lambda scale: scale - 3.7) == pytest.approx(3.7, rel=2e-4)
+
+
+def test_first_unstable_scale_takes_the_first_window():
+    rate = lambda scale: 1.0 if 2.0 < scale < 2.6 or scale > 5.0 else -1.0
+    assert model.first_unstable_scale(rate) == pytest.approx(2.0, rel=2e-4)
+
+
+def test_first_unstable_scale_none_within_limit():
+    assert math.isinf(model.first_unstable_scale(lambda scale: -1.0, limit=10.0))
+
+
+def test_first_unstable_scale_rejects_an_unstable_start():
+    with pytest.raises(ModelError):
+        model.first_unstable_scale(lambda scale: scale - 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Compiled model
+# ------------------------------------------------------------------------------
+def bare(parameters):
+    # no wiring, ADC switch or source split, as the nodal model has none
+    return dict(parameters, cwx=0.0, cwy=0.0, cwout=0.0, adc_r=1e-3,
+                rin=parameters["ru"] - model.SOURCE_OHM)
+
+
+def test_compiled_model_matches_nodal_model(tmp_path):
+    parameters = bare(model.read_parameters(FAST))
+    model.model_response(tmp_path, parameters, name="nodal_check")
+    data = read_wrdata(tmp_path / "nodal_check.txt", ("frequency", "gdb"))
+    gm = parameters["gain"] / parameters["rout"]
+    opamp = nodal.OpAmp.transconductor(
+        gm, parameters["rout"], second_pole_hz=parameters["fp2"],
+        input_capacitance=parameters["cin"],
+        output_capacitance=gm / (2 * math.pi * parameters["fu"]))
+    expected = nodal.gain_db(data["frequency"], opamps=(opamp,) * 3,
+                             unit_resistance=parameters["ru"], c1=parameters["c1"],
+                             ca=parameters["cab"], cb=parameters["cab"],
+                             q=parameters["rq"] / parameters["ru"], adc_load=parameters["adc_c"])
+    assert np.max(np.abs(data["gdb"] - expected)) < 1e-3
+
+
+def test_compiled_model_bound_matches_criterion(tmp_path):
+    parameters = model.read_parameters(FAST)
+    bound = model.largest_stable_r(tmp_path, parameters)
+    reference = criterion.largest_stable_r(parameters["gmc"], parameters["goc"],
+                                           c1=parameters["c1"], ca=parameters["cab"],
+                                           cb=parameters["cab"])
+    assert bound == pytest.approx(reference, rel=2e-3)
+    doubled = model.largest_stable_r(tmp_path, parameters, gmc=2 * parameters["gmc"])
+    assert doubled < 0.6 * bound
