@@ -1,0 +1,209 @@
+==================================
+nunrc_filter_model Verilog-A notes
+==================================
+
+1. Design
+=========
+
+nunrc_filter_model (``model/nunrc_filter.va``) is a behavioural model of the
+whole filter in one Verilog-A module. It contains the resistors and
+capacitors of ``circuits/nunrc_filter.spice`` (A1 lossy integrator, A2 lossy
+integrator with R4 crossed from A3, A3 integrator, and the wire estimates)
+and three identical op-amps. The source resistance and the ADC load are not
+part of the module. They are placed in each model deck, as in the benches.
+OpenVAF compiles the module into ``build/model/nunrc_filter.osdi`` (``make
+model``, part of ``make build``), and each deck loads it with ``pre_osdi`` in
+its own control block, so no signoff setting is needed.
+
+The model is continuous-time only. It uses ``ddt`` and no event or delay
+operator, because OpenVAF compiles cross, timer, transition, idtmod and
+absdelay but gives wrong results with them.
+
+Each op-amp is a transconductor with its second pole on the input
+difference, its output resistance and capacitance, and a separate
+common-mode path. With inputs XP, XN, outputs YP, YN and VMID = VDDA/2, the
+currents that each op-amp delivers are these::
+
+    vd    = (v(XP) - v(XN)) / (1 + s / (2 pi fp2))
+    gm    = gain / rout
+    cout  = gm / (2 pi fu)
+    idiff = gm vd / 2 - (F(v(YP) - VMID) - F(v(YN) - VMID)) / (2 rout)
+    icm   = gmc ((v(XP) + v(XN))/2 - VMID) - goc ((v(YP) + v(YN))/2 - VMID)
+    i(YP) = icm + idiff      i(YN) = icm - idiff
+    F(v)  = v/2 + vlim sinh(2 v / vlim) / 4
+
+cin loads each input and cout each output. F has the slope cosh^2(v/vlim),
+so the differential gain of an output held at v falls as 1 - tanh^2(v/vlim)
+and halves at v = 0.881 vlim. With the default vlim of 1 kV the model is
+linear, and only the THD record sets it. The output common mode is held at
+VMID only by Gmc and Goc through the filter's resistors, as in the
+transistor filter.
+
+2. Parameters
+=============
+
+The bench takes every parameter from block simulations at the corner. The
+op-amp figures come from one extracted nunrc_ota biased by the extracted
+nunrc_bias, with both inputs and both outputs held at VDDA/2 by sources.
+The filter values come from single kit devices of the lengths and sides in
+``circuits/nunrc_values.spice``, biased at VDDA/2. All three op-amps share
+one set of figures.
+
+================  ==================================================  ==============================
+Parameter         Meaning                                             Block simulation
+================  ==================================================  ==============================
+gain              differential DC gain, gm rout                       gm and gout at 10 kHz
+rout              differential output resistance per side             1/gout, outputs driven
+fu                unity-gain frequency into cout alone                gm / (2 pi cout)
+fp2               second pole of gm                                   phase of gm at 100 MHz
+cin               input capacitance per side                          input current at 10 MHz
+gmc, goc          common-mode transconductance and output             common-mode drive at 10 Hz
+                  conductance
+rin, ru, rq       RIN (less the source), unit resistor, RQ            res_high_po at 10 Hz
+c1, cab           C1, and CA = CB                                     cap_mim_m3_1 at 1 MHz
+cwx, cwy, cwout   wire estimates                                      read from nunrc_filter.spice
+adc_r, adc_c      ADC load as a series R and C (deck, not module)     bench_adc_load at 1 MHz
+vlim              output limit (THD record only)                      opamp_swing half-gain level
+================  ==================================================  ==============================
+
+Gmc and Goc are read from a 10 Hz common-mode drive, where the criterion
+bench fits a DC sweep of 20 mV. At tt the two agreed within 0.02 %
+(-9.094 and -9.095 uA/V from two versions of the block deck), and the AC
+form saves about 15 s of gmin stepping at every corner.
+
+The table below gives the parameters of the three corners from the runs of
+section 3. Note that the fitted series resistance of the ADC load is
+638 Ohm at tt and 10.2 kOhm at slow, because the sampling switch of
+bench_adc_load has little gate drive at 1.62 V and -40 C with its signal at
+VDDA/2.
+
+===========  ==========  ======  =======  ======  =====  ==========  ==========  ======
+Corner       Gain (dB)   Rout    fu       fp2     Cin    Gmc         Goc         RU
+                         (kOhm)  (MHz)    (MHz)   (fF)   (uA/V)      (uA/V)      (kOhm)
+===========  ==========  ======  =======  ======  =====  ==========  ==========  ======
+tt           60.36       364.2   4057     161.5   1722   -9.094      0.346       35.01
+slow         62.65       436.3   4384     167.6   1702   -17.47      0.358       38.12
+fast         55.97       249.2   3460     154.0   1749   -6.570      0.397       32.17
+===========  ==========  ======  =======  ======  =====  ==========  ==========  ======
+
+===========  ======  ======  ======  ======  =======  ========
+Corner       RIN     RQ      C1      CA, CB  ADC R    ADC C
+             (kOhm)  (kOhm)  (pF)    (pF)    (Ohm)    (pF)
+===========  ======  ======  ======  ======  =======  ========
+tt           34.00   59.71   7.272   4.260   638      2.076
+slow         37.02   65.01   8.134   4.769   10225    2.309
+fast         31.25   54.89   6.452   3.775   196      1.850
+===========  ======  ======  ======  ======  =======  ========
+
+3. Model bench
+==============
+
+The model bench (``benches/model.py``, a command bench of
+``signoff/nunrc.toml`` with cells nunrc_ota and nunrc_bias) runs at each
+corner in this order:
+
+1. the block deck above, through the signoff header and netlist, so that
+   the drawn op-amp and bias block are extracted,
+2. the whole transistor filter's AC from the source EMF, with the deck of
+   the ac bench (extracted op-amps and bias block, schematic switches,
+   passives and wire estimates),
+3. the model's AC over the same sweep (10 kHz to 10 MHz, 100 points a
+   decade), with both edges measured by ``nunrc.response``,
+4. the model's largest stable R (section 4), and the criterion code's
+   ``largest_stable_r`` for the same Gmc, Goc and capacitors.
+
+A failed simulation, a missing sweep point or a figure of the wrong sign
+stops the bench with no figure. The figures below come from ``signoff sim
+signoff/nunrc.toml model --corner tt`` (then slow and fast) on commit
+9e65cea. The transistor edge comes from the extracted core, every other
+figure from the model.
+
+=============================  =======  =======  =======
+Figure                         tt       slow     fast
+=============================  =======  =======  =======
+transistor_edge_mhz            0.97233  0.7998   1.1857
+edge_mhz                       0.97304  0.7999   1.1872
+edge_error_pct (row, max 3)    0.0734   0.0135   0.126
+ripple_db                      0.5982   0.5714   0.6281
+atten_4mhz_db                  39.11    44.38    33.72
+rmax_kohm                      166.1    83.44    240.9
+criterion_rmax_kohm            166.1    83.42    240.9
+rmax_error_pct                 0.0059   0.0141   0.0071
+=============================  =======  =======  =======
+
+The bench took 34 s (tt), 55 s (slow) and 35 s (fast) as ``signoff sim``
+reports it, of which about 12 s is signoff's own set-up and extraction. Its
+own runs took 20 s, 45 s and 24 s, almost all in the two transistor decks.
+The transistor filter's operating point is slowest at slow. A whole
+``signoff run`` with the bench was not made.
+
+4. Largest stable R
+===================
+
+The largest stable R is found from the model's own common-mode response.
+ngspice's ``.pz`` could not be used. With the OSDI device it returned 38
+poles for a circuit of 15 states, 36 of them one repeated pair, and on an
+equivalent netlist of controlled sources it found only 9 of the 15 poles.
+Small test circuits of one OSDI device gave the right poles, so the fault
+lies in the pole search and not in the OSDI device.
+
+The stability run puts the model's supply and the source at 0 V, so the
+equilibrium is 0 V and the solver's relative tolerance applies to the
+deviation itself. A 1 V common-mode pulse of 100 ns at the source excites
+the common-mode modes, and a 40 us transient follows with 20 ns steps. The
+growth rate is the slope of the logarithm of the output common mode between
+its peaks in the third and the last quarter of the record, by which time
+the faster modes have died out. A symmetric model keeps the differential
+modes unexcited, so the rate belongs to the slowest common-mode pole.
+
+Every resistor of the model, the source resistors included, is scaled
+together, so that R means what it means to the criterion code, in which
+RIN includes the source. The search walks up from the corner's RU in steps
+of 1.25 until the rate turns positive and then finds the zero of the rate
+by root finding, to 1e-4 of R. It takes 11 to 16 model runs of about
+40 ms each. The
+model and the criterion code agree within 0.015 % at all three corners,
+because the boundary pole crosses at s = 0, where only Gmc, Goc and the
+resistors count. The two are independent implementations of the same
+network, one nodal in Python and one compiled, so the agreement checks the
+criterion code's topology (crossed R4, RIN with the source, RQ) against the
+model's netlist.
+
+5. Output limit
+===============
+
+vlim is set from the opamp_swing bench, which holds both outputs of one op-amp
+at a common level swept up from VDDA/2 and gives the level half_gain_v at
+which the differential gain has fallen to half. vlim is
+(half_gain_v - VDDA/2) / 0.881. The bench sweeps only upwards, so the model
+assumes the same limit below VDDA/2. The limit changes only the differential
+output conductance, and the input pair stays linear in the model, so the THD
+record gives the distortion of the output stages alone.
+
+6. Not modelled
+===============
+
+The model has no noise, supply current, power-down, integrator short or
+bias-loop dynamics, and no mismatch between op-amps or sides. The resistors'
+own capacitance to the substrate (about 2.7 fF per unit resistor at tt, from
+the block sweep) and the op-amps' feedthrough from input to output are left
+out.
+
+7. Records
+==========
+
+``make model-records`` (outside CI) runs the model, opamp_swing and thd
+benches through ``signoff sim`` at tt, slow and fast with three cores, reads
+the model parameters, the half-gain level and the transistor waveforms from
+their run folders, and then runs the model alone. It writes the section
+below and ``doc/stability_map.png``, and a failure is written here in place
+of the results.
+
+.. records begin
+
+.. records end
+
+The stability map shows the model's boundary over Gmc and R at each corner's
+Goc, with the corner's operating point (its RU and measured Gmc) marked.
+
+.. image:: stability_map.png
