@@ -22,7 +22,7 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (a run of `.ci/run` in a clean clone of commit f46f8ff on 2026-12-24, with the locked limits beside it, 22 min 46 s on 8 cores). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. In this table "core extracted" means exactly that mix. signoff itself prints such a row as met "on the schematic", because nunrc_switch is not drawn. No model exists yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
+The table below gives every row of the specification and every project row from one whole run of `signoff run signoff/nunrc.toml` (a run of `.ci/run` in a clean clone of commit f46f8ff on 2026-12-24, with the locked limits beside it, 22 min 46 s on 8 cores). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads. In this table "core extracted" means exactly that mix. signoff itself prints such a row as met "on the schematic", because nunrc_switch is not drawn. The model row was not part of that run. Its figure comes from `signoff sim signoff/nunrc.toml model` at each corner on commit 9e65cea, and a whole run with the model bench has not been made yet. Worst is the worst value over the corners tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low), or over the mismatch samples where the row has them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The table below gives every row of the specification and every project row from 
 | A1 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -72.5 mV | tt | met, core extracted |
 | A2 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -105.9 mV | tt | missed, core extracted |
 | A3 output common mode, 3 sigma of 32 samples, project row | within 100 mV | -118.9 mV | slow | missed, core extracted |
-| model edge agreement | at most 3 % | | | not built |
+| model edge agreement | at most 3 % | 0.126 % | fast | met, model against core extracted (signoff sim) |
 | sequencer bench, reset test, route, setup and hold slack | 0 failures, 0 unknown, 0 violations, slack at least 0 | | | not built |
 
 The drawn core is checked by `signoff run signoff/nunrc_core.toml`, which runs both cells through the kit's KLayout DRC deck and Magic's rules, matches them in LVS and holds the extracted bias loop to its 45-degree row (56.2 degrees worst, at fast). In the same CI run it ended SIGNOFF PASS, and its figures are listed below.
@@ -61,6 +61,8 @@ The drawn core is checked by `signoff run signoff/nunrc_core.toml`, which runs b
 | nunrc_bias | 110,110 um2 (174.8 x 630.1 um) | 5.05 pF | 0 | match |
 
 Rows that are not met, and every part not yet built, are listed in `signoff/pending`, which CI prints. The attempts on missed rows and budgets are recorded in `doc/attempts.rst`, the crossing runs in `doc/crossings.rst`, and the reviews of the plan in `doc/design_review.rst`. The layout of both cells is described in `doc/notes_nunrc_core.rst`, with its plots in `doc/nunrc_ota_layout.png` and `doc/nunrc_bias_layout.png`. Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB.
+
+The Verilog-A model of the filter (`model/nunrc_filter.va`) takes its parameters from the extracted op-amp and bias block and from the kit's passives at each corner. Its edge lies within 0.13 % of the transistor filter's, and its largest stable R within 0.015 % of the criterion code's, at tt, slow and fast. Its equations, parameters, stability method and records (stability map over R and Gmc, stopband to 20 MHz, THD against amplitude) are in `doc/notes_model.rst`, with the map in `doc/stability_map.png`.
 
 The crossing runs (`make crossings`, outside CI, on the circuits of commit 5cb5c86) give the figures below, with the same extracted cells.
 
@@ -103,7 +105,7 @@ The macro's pins are listed below. Digital pins are 1.8 V CMOS on VDDA.
 
 ## 3. Use
 
-Two commands do all the set-up on a fresh machine of this kind and run the work. Each first installs the Python packages of `requirements.txt`, builds the sequencer (Icarus for the co-simulation, Yosys onto sky130_fd_sc_hd for the transistor benches) and draws the core layout.
+Two commands do all the set-up on a fresh machine of this kind and run the work. Each first installs the Python packages of `requirements.txt`, builds the sequencer (Icarus for the co-simulation, Yosys onto sky130_fd_sc_hd for the transistor benches), compiles the Verilog-A model with OpenVAF and draws the core layout.
 
 | Command | What it does |
 |---|---|
@@ -111,6 +113,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | outside CI: the short benches at the specification's corner crossings, recorded in `doc/crossings.rst` |
 | `make layout` | draws nunrc_ota and nunrc_bias into `build/gds/` (`make plots` writes the layout PNGs of `doc/`) |
+| `make model-records` | outside CI: the model's stability map, stopband and THD records, written into `doc/notes_model.rst` and `doc/stability_map.png` (about 25 minutes on three cores) |
 
 `.ci/run` installs what it needs and calls `make test`.
 
@@ -122,6 +125,7 @@ The project needs these tools on the machine, as the `chip` machine kind has the
 | ngspice 45 | every bench, with d_cosim for the sequencer |
 | Icarus Verilog | the sequencer in the wake-up co-simulation |
 | Yosys | synthesis of the sequencer onto sky130_fd_sc_hd |
+| OpenVAF | compiles the Verilog-A model into an OSDI library for ngspice |
 | KLayout (Python module under `$PYTHON_EXE`) | the drawing script and the kit's DRC deck |
 | Magic and Netgen | DRC, extraction and LVS inside `signoff` |
 | SKY130 (sky130A under `PDK_ROOT`) | nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd cells |
@@ -138,9 +142,10 @@ The folders are listed below.
 | `circuits/` | one hand-written SPICE subcircuit a file: `nunrc_ota`, `nunrc_bias`, `nunrc_switch`, and the filter top `nunrc_filter`, with the filter's resistor lengths and capacitor sides written once in `nunrc_values.spice` |
 | `layout/` | `nunrc_core.py`, the klayout.db drawing of nunrc_ota and nunrc_bias, and `plot_layout.py`, which writes the layout PNGs |
 | `rtl/` | `nunrc_wake.sv`, the wake-up sequencer |
+| `model/` | `nunrc_filter.va`, the Verilog-A model of the filter |
 | `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist |
-| `benches/` | ngspice decks, one a bench, and the bench fixtures (source, ADC load, IBIAS mirror, edge shaping) |
-| `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench |
+| `benches/` | ngspice decks, one a bench, the bench fixtures (source, ADC load, IBIAS mirror, edge shaping), and `model.py`, the model's command bench |
+| `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench, the model's parameters, decks and stability search, and its records |
 | `signoff/` | `nunrc.toml` (the whole filter), `nunrc_core.toml` (the drawn core, kind analog), the copied locked limits `nunrc.limits.toml`, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 | `doc/` | block notes, the design review record, design-failure notes and the attempts log |
