@@ -13,32 +13,19 @@ OUTPUT_CAP = 0.3e-12   # per op-amp, as the criterion bench estimates it
 def main():
     env = environment()
     folder = env["dir"]
+    if not model.OSDI_PATH.is_file():
+        raise model.ModelError(f"{model.OSDI_PATH}: no compiled model (make model)")
 
     # block figures at the corner
     run_ngspice(folder, "block", model.block_deck(env))
     figures = model.block_figures(folder)
     parameters = model.model_parameters(figures, env["vdd"], model.wire_capacitances())
     model.write_parameters(folder / "model_parameters.json", parameters)
-    print(f"gain_db = {20 * math.log10(parameters['gain']):.4g}")
-    print(f"rout_kohm = {parameters['rout'] / 1e3:.4g}")
-    print(f"fu_mhz = {parameters['fu'] / 1e6:.4g}")
-    print(f"fp2_mhz = {parameters['fp2'] / 1e6:.4g}")
-    print(f"cin_ff = {parameters['cin'] * 1e15:.4g}")
-    print(f"gmc_uav = {parameters['gmc'] * 1e6:.4g}")
-    print(f"goc_uav = {parameters['goc'] * 1e6:.4g}")
-    print(f"ru_kohm = {parameters['ru'] / 1e3:.4g}")
 
-    # transistor filter
+    # transistor filter and model
     run_ngspice(folder, "transistor_ac", model.filter_deck(env))
     transistors = model.ac_response(folder / "transistor_ac.txt")
-
-    # model filter
     response = model.model_response(folder, parameters)
-    print(f"transistor_edge_mhz = {transistors.edge_hz / 1e6:.5g}")
-    print(f"edge_mhz = {response.edge_hz / 1e6:.5g}")
-    print(f"edge_error_pct = {model.edge_error_pct(response.edge_hz, transistors.edge_hz):.3g}")
-    print(f"ripple_db = {response.ripple_db:.4g}")
-    print(f"atten_4mhz_db = {response.atten_4mhz_db:.4g}")
 
     # largest stable R, model against criterion code
     bound = model.largest_stable_r(folder, parameters)
@@ -49,9 +36,27 @@ def main():
         cb=parameters["cab"], output_capacitance=OUTPUT_CAP)
     if math.isinf(reference):
         raise model.ModelError("the criterion code sets no bound")
-    print(f"rmax_kohm = {bound / 1e3:.4g}")
-    print(f"criterion_rmax_kohm = {reference / 1e3:.4g}")
-    print(f"rmax_error_pct = {100 * abs(bound / reference - 1):.3g}")
+
+    # figures, printed only once every run has passed
+    lines = [
+        f"gain_db = {20 * math.log10(parameters['gain']):.4g}",
+        f"rout_kohm = {parameters['rout'] / 1e3:.4g}",
+        f"fu_mhz = {parameters['fu'] / 1e6:.4g}",
+        f"fp2_mhz = {parameters['fp2'] / 1e6:.4g}",
+        f"cin_ff = {parameters['cin'] * 1e15:.4g}",
+        f"gmc_uav = {parameters['gmc'] * 1e6:.4g}",
+        f"goc_uav = {parameters['goc'] * 1e6:.4g}",
+        f"ru_kohm = {parameters['ru'] / 1e3:.4g}",
+        f"transistor_edge_mhz = {transistors.edge_hz / 1e6:.5g}",
+        f"edge_mhz = {response.edge_hz / 1e6:.5g}",
+        f"edge_error_pct = {model.edge_error_pct(response.edge_hz, transistors.edge_hz):.3g}",
+        f"ripple_db = {response.ripple_db:.4g}",
+        f"atten_4mhz_db = {response.atten_4mhz_db:.4g}",
+        f"rmax_kohm = {bound / 1e3:.4g}",
+        f"criterion_rmax_kohm = {reference / 1e3:.4g}",
+        f"rmax_error_pct = {100 * abs(bound / reference - 1):.3g}",
+    ]
+    print("\n".join(lines))
     return 0
 
 
