@@ -38,27 +38,27 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
     // --------------------------------------------------------------------------
     // The defaults are round typical figures. The model bench sets every one
     // from its block simulations at the corner.
-    parameter real gain = 1000    from (0:inf);   // differential DC gain, gm rout
-    parameter real rout = 360e3   from (0:inf);   // differential output resistance, per side
-    parameter real fu   = 4e9     from (0:inf);   // unity-gain frequency into cout alone
-    parameter real fp2  = 160e6   from (0:inf);   // second pole, of the transconductance
-    parameter real cin  = 1.7e-12 from [0:inf);   // input capacitance, per side
-    parameter real gmc  = -9e-6;                  // common-mode transconductance
-    parameter real goc  = 0.5e-6  from [0:inf);   // common-mode output conductance
-    parameter real vlim = 1e3     from (0:inf);   // output limit, gain halves at 0.881 vlim
+    parameter real gain = 1000    from (0:inf);  // differential DC gain, gm rout
+    parameter real rout = 360e3   from (0:inf);  // differential output resistance, per side
+    parameter real fu   = 4e9     from (0:inf);  // unity-gain frequency into cout alone
+    parameter real fp2  = 160e6   from (0:inf);  // second pole, of the transconductance
+    parameter real cin  = 1.7e-12 from [0:inf);  // input capacitance, per side
+    parameter real gmc  = -9e-6;                 // common-mode transconductance
+    parameter real goc  = 0.5e-6  from [0:inf);  // common-mode output conductance
+    parameter real vlim = 1e3     from (0:inf);  // output limit, gain halves at 0.881 vlim
 
     // --------------------------------------------------------------------------
     // Filter parameters
     // --------------------------------------------------------------------------
-    parameter real rin    = 34e3    from (0:inf); // A1 input, less the source
-    parameter real ru     = 35e3    from (0:inf); // RF, R1, R4 and R3
-    parameter real rq     = 59.7e3  from (0:inf); // A2 damping, sets Q
-    parameter real c1     = 7.26e-12 from (0:inf);
-    parameter real cab    = 4.25e-12 from (0:inf); // CA and CB
-    parameter real cwx    = 20e-15  from [0:inf); // wiring, each virtual ground
-    parameter real cwy    = 40e-15  from [0:inf); // wiring, A1 and A2 outputs
-    parameter real cwout  = 60e-15  from [0:inf); // wiring, each macro output
-    parameter real rscale = 1       from (0:inf); // every filter resistor together
+    parameter real rin    = 34e3     from (0:inf);  // A1 input, less the source
+    parameter real ru     = 35e3     from (0:inf);  // RF, R1, R4 and R3
+    parameter real rq     = 59.7e3   from (0:inf);  // A2 damping, sets Q
+    parameter real c1     = 7.26e-12 from (0:inf);  // A1 integrating capacitor
+    parameter real cab    = 4.25e-12 from (0:inf);  // CA and CB
+    parameter real cwx    = 20e-15   from [0:inf);  // wiring, each virtual ground
+    parameter real cwy    = 40e-15   from [0:inf);  // wiring, A1 and A2 outputs
+    parameter real cwout  = 60e-15   from [0:inf);  // wiring, each macro output
+    parameter real rscale = 1        from (0:inf);  // every filter resistor together
 
     real gm, cout, vmid, idiff, icm;
 
