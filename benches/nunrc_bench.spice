@@ -15,11 +15,13 @@ RSN SRCN INN 1k
 * ADC sampling network
 * ------------------------------------------------------------------------------
 * The sampling switch is held closed, so each side sees 2 pF through its on
-* resistance.
+* resistance. With the signal at VDDA/2 the switch has little gate drive at
+* slow, and its on resistance fitted at 1 MHz is 0.64 kOhm at tt, 10.2 kOhm
+* at slow and 0.20 kOhm at fast.
 .subckt bench_adc_load OUTP OUTN VDD VSS
-XMNP OUTP VDD SAMPP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sampling switch, about 100 Ohm
+XMNP OUTP VDD SAMPP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sampling switch
 XMPP OUTP VSS SAMPP VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ twice the NMOS
-XMNN OUTN VDD SAMPN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sampling switch, about 100 Ohm
+XMNN OUTN VDD SAMPN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sampling switch
 XMPN OUTN VSS SAMPN VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ twice the NMOS
 XCP  SAMPP VSS sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
 XCN  SAMPN VSS sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
