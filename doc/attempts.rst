@@ -193,5 +193,5 @@ width and length at the same current would do it too, but the replica's
 folding sources and tail would then no longer match the op-amps' devices
 in length, so the bias loop would set every op-amp's current with a
 process- and temperature-dependent error. Larger op-amp devices cost phase
-margin, as attempt 2 shows. The rows therefore stand pending as out of
-reach, with the records of the four attempts in signoff/nunrc.toml.
+margin, as attempt 2 shows. The rows therefore stand pending with their
+figures.
