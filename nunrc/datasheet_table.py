@@ -15,7 +15,7 @@ END     = ".. end generated specification table"
 # where each bench's figures come from
 SOURCES = {
     "model":     "model vs. core extracted",
-    "sequencer": "RTL in Icarus",
+    "sequencer": "RTL and cells in Icarus",
     "flow":      "OpenROAD flow",
 }
 DEFAULT_SOURCE = "core extracted"

@@ -1,0 +1,506 @@
+===============================================================
+NUNRC third-order 1 MHz Chebyshev low-pass filter, SKY130 1.8 V
+===============================================================
+
+1. Description
+==============
+
+NUNRC is a hard macro for a sensor-interface chip. It is a third-order,
+0.5 dB-ripple Chebyshev, fully differential active-RC low-pass filter with
+a 1 MHz passband edge, placed ahead of the ADC and powered down between
+conversion bursts. It is built from the SKY130 devices nfet_01v8,
+pfet_01v8, res_high_po and cap_mim_m3_1 and runs from 1.62 to 1.98 V over
+-40 to 125 C. Every figure is untrimmed.
+
+A lossy integrator (A1) sets the real pole, and a fully differential
+Tow-Thomas biquad (A2 lossy integrator, A3 integrator, crossed feedback
+from A3 to A2) sets the complex pair. The three op-amps are NMOS-input
+folded cascodes without common-mode feedback. Each op-amp's negative
+common-mode transconductance Gmc holds its output common mode through the
+filter's own resistors, and the resistor level is bounded by the
+common-mode loop-gain criterion of Stability Analysis of Fully Differential
+Active-RC Filters (title in translation, section 2). One self-feedback bias
+loop, a replica half-circuit driving a differential-pair error amplifier,
+sets the PMOS folding current of all three op-amps and holds their outputs
+at mid-supply. Transmission gates short the integrating capacitors after a
+power-down release until the wake sequencer releases them.
+
+.. code-block:: text
+
+                 RS 1k/side                                              ADC load
+     INP ───/\/\───┐   ┌─────────┐     ┌─────────┐     ┌─────────┐     2 pF/side
+                   ├──▶│ A1      │────▶│ A2      │────▶│ A3      │──┬──▶ OUTP/OUTN
+     INN ───/\/\───┘   │ lossy   │     │ lossy   │◀────┤ integr. │  │
+                       │ integr. │     │ integr. │ R4 crossed      │◀─┘
+                       └────┬────┘     └────┬────┘     └────┬────┘
+                            │   INT_SHORT: switches across C1, CA, CB
+                       ─────┴──────────────┴───────────────┴────  bias lines
+     IBIAS 10 uA ───▶ ┌──────────────────────────────────────────┐ ◀── PD
+                      │ replica half-circuit, error amplifier,   │
+                      │ mid-supply divider, mirrors, PD switches │
+                      └──────────────────────────────────────────┘
+     CLK, PD, COUNT[4:0] ───▶ nunrc_wake (SystemVerilog) ───▶ INT_SHORT, READY
+
+The filter values are listed below. RU is a res_high_po of 0.69 um width,
+and the capacitors are single cap_mim_m3_1 rectangles.
+
+=======  ==================================  =====================
+Stage    Element                             Nominal value
+=======  ==================================  =====================
+A1       RIN (plus the 1 kOhm source), RF    RU = 35.0 kOhm at tt
+A1       C1                                  60 x 60.3 um, 7.24 pF
+A2       R1, R4 (crossed from A3)            RU
+A2       RQ                                  1.706 RU
+A3       R3                                  RU
+A2, A3   CA, CB                              46 x 46 um, 4.23 pF
+=======  ==================================  =====================
+
+2. Pins
+=======
+
+The macro's pins are listed below. The digital pins are 1.8 V CMOS on
+VDDA.
+
+============  =========  ====================================================
+Pin           Direction  Description
+============  =========  ====================================================
+VDDA, VSSA    supply     1.62 to 1.98 V
+INP, INN      input      common mode VDDA/2, driven from 1 kOhm per side
+OUTP, OUTN    output     into the ADC sampling network, 2 pF per side
+IBIAS         input      10 uA sunk by the macro from a PMOS mirror
+PD            input      power-down, active high, asynchronous
+CLK           input      sequencer clock, 10 MHz nominal
+COUNT[4:0]    input      clock cycles of integrator short after PD falls
+READY         output     high once the integrators are released
+============  =========  ====================================================
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet hold over the conditions below. The corners
+named in the tables are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
+resistors and capacitors high) and fast (ff, 1.98 V, 125 C, resistors and
+capacitors low).
+
+=====================  ==========================  ==========================
+Condition              Range                       Note
+=====================  ==========================  ==========================
+VDDA                   1.62 to 1.98 V
+Temperature            -40 to 125 C                junction
+Input common mode      VDDA/2
+Source resistance      1 kOhm per side             part of the first resistor
+Load                   2 pF per side               ADC sampling capacitor
+IBIAS                  10 uA                       from the bench supply
+CLK                    10 MHz                      see section 13 for others
+COUNT                  13 to 26 at 10 MHz          see section 13
+=====================  ==========================  ==========================
+
+4. Electrical characteristics
+=============================
+
+4.1 Specification table
+-----------------------
+
+The table below gives every row of the specification and every project
+row, with its value at each corner, from one whole sign-off run. Rows with
+mismatch samples give the range of their samples or, for a 3-sigma row,
+the mean less and plus three sigma. "core extracted" means that the
+op-amps and the bias block are simulated extracted from their drawn layout
+(capacitance only), while the transmission gates, the filter's resistors,
+capacitors and wiring and the sequencer's kit cells are simulated from
+their netlists with junction areas and estimated wire loads. Because the
+transmission gate is not drawn, the sign-off report prints these rows as
+met "on the schematic". "model vs. core extracted" compares the Verilog-A
+model with that transistor filter.
+
+.. begin generated specification table
+.. Written by nunrc/datasheet_table.py from the CI run of commit 05d2204 on 2026-12-24.
+
+======================  ===========  ======  ===============  ===============  ======  =======  ========================
+Row                     Limit        Unit    tt               slow             fast    Status   Source
+======================  ===========  ======  ===============  ===============  ======  =======  ========================
+passband_edge           0.7 to 1.35  MHz     0.9723           0.7998           1.186   met      core extracted
+passband_ripple         <= 0.9       dB      0.6051           0.5784           0.637   met      core extracted
+thd                     <= -50       dB      -86.57           -69.07           -83.88  met      core extracted
+cm_stability_margin     >= 1.5               4.743            2.184            7.487   met      core extracted
+wakeup_time             <= 6         us      3.853            4.297            3.531   met      core extracted
+supply_current          <= 3.5       mA      2.173                                     met      core extracted
+powerdown_current       <= 2         uA      0.08084                                   met      core extracted
+output_noise            <= 250       uV rms  137.6            130.7            140.2   stretch  core extracted
+powerdown_current_fast  <= 10        uA                                        2.458   stretch  core extracted
+passband_gain           -1 to 0.5    dB      -0.5644                                   met      core extracted
+stopband_attenuation    >= 30        dB      39.16            44.4             33.79   met      core extracted
+opamp_phase_margin      >= 55        deg     58.45            56.84            60.65   met      core extracted
+bias_loop_phase_margin  >= 45        deg     71.1             87.47            56.16   met      core extracted
+bias_startup            <= 1.5       us      0.9458           1.33             0.888   met      core extracted
+cm_hold_inside_bound    <= 100       mV      6.024            10.81            1.548   met      core extracted
+cm_rail_outside_bound   <= 0.25      V       0.1584           0.1249           0.2389  met      core extracted
+cm_hold_mismatch        <= 100       mV      16.99 to 65.5    15.42 to 98.09           met      core extracted
+model_edge_agreement    <= 3         %       0.0734           0.0135           0.126   met      model vs. core extracted
+sequencer_bench         <= 0                 0                                         met      RTL in Icarus
+sequencer_reset         <= 0                 0                                         met      RTL in Icarus
+sequencer_route         <= 0                 0                                         met      OpenROAD flow
+sequencer_setup_slack   >= 0         ns      76.92                                     met      OpenROAD flow
+sequencer_hold_slack    >= 0         ns      0.1648                                    met      OpenROAD flow
+opamp_current_startup   <= 1.5       us      0.5622           0.7719           0.4496  met      core extracted
+gmc_over_goc            >= 3                 26.27            48.93            16.56   met      core extracted
+bias_loop_low_supply    >= 45        deg     78.01            87.47            62.65   met      core extracted
+cm_mismatch_a1          -100 to 100  mV      -72.53 to 57.28  -64.67 to 39.57          met      core extracted
+cm_mismatch_a2          -100 to 100  mV      -105.9 to 95.59  -89.7 to 77.27           error    core extracted
+cm_mismatch_a3          -100 to 100  mV      -98.57 to 78.24  -118.9 to 86.02          error    core extracted
+wakeup_time_count_26    <= 6         us      4.853            5.299            4.531   met      core extracted
+======================  ===========  ======  ===============  ===============  ======  =======  ========================
+
+.. end generated specification table
+
+4.2 Open rows
+-------------
+
+Three items are not met, and they stand in signoff/pending with their
+figures. The common mode of A2 and A3 under mismatch misses its project
+row of 100 mV at three sigma (-105.9 mV for A2 at tt and -118.9 mV for A3
+at slow, over 32 fixed-seed samples). Four attempts and an estimate of
+what the rows would need are recorded in the project's attempt log. The
+spread comes mostly from the replica's folding sources and tail, which set
+the balance of every op-amp. The power-up case of the sequencer passes on the synthesised
+sky130_fd_sc_hd cells and misses on the RTL in Icarus, whose flip-flops see
+no PD edge when PD is high from time zero (section 11).
+
+5. Power-down and wake-up
+=========================
+
+PD acts asynchronously. Its rise sets INT_SHORT, clears READY and the
+cycle counter and presets the synchroniser, so a PD pulse shorter than a
+clock period, or one that arrives while CLK is stopped, still restarts a
+full count. In power-down the PMOS gates are pulled to VDDA and the NMOS
+gates to VSSA, the mid-supply divider is opened and IBIAS is disconnected,
+so no DC path remains and the sequencer's clock is gated off.
+
+The fall of PD is synchronised by two flip-flops. INT_SHORT stays high for
+exactly COUNT clock cycles after the second flip-flop releases, and then
+falls as READY rises on the same edge. During the short each op-amp is a
+unity-gain follower, so the bias loop settles in that state. The sequence
+is shown below.
+
+.. code-block:: text
+
+    PD         ‾‾‾‾‾‾‾‾‾\_________________________________________________
+    CLK        _________|‾|_|‾|_|‾|_|‾|_   ...   _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+    bias       ---------/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    INT_SHORT  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   ...   ‾‾‾‾‾\___________________
+    READY      ___________________________   ...   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    OUTP-OUTN  0 V (shorted) ..................      ...  \__ settles to 1 %
+                        |<- 2 sync + COUNT cycles ->|<- filter settling ->|
+
+The timing figures at COUNT 16 and 10 MHz are listed below.
+
+=====================================  ====  ====  ====  =====
+Event after PD falls                   tt    slow  fast  Limit
+=====================================  ====  ====  ====  =====
+VDDA current within 5 % of final (us)  0.56  0.77  0.45  1.5
+replica output within 10 mV (us)       0.95  1.33  0.89  1.5
+READY rises (us)                       1.80  1.80  1.80
+output within 1 % and 20 mV (us)       3.85  4.30  3.53  6
+the same at COUNT 26 (us)              4.85  5.30  4.53  6
+=====================================  ====  ====  ====  =====
+
+The figures are from the wake bench of the run of section 4, with the
+sequencer's RTL co-simulated in ngspice by d_cosim and the core extracted.
+In the bench PD falls on a rising CLK edge, so READY rises 18 clock
+periods later, two for the synchroniser and 16 for COUNT. A fall between
+edges shortens this by the phase of the fall.
+
+The wake-up waveform below was simulated at the three corners with a
++0.4 V differential DC input. It shows PD, INT_SHORT and READY at slow and
+the differential and common-mode output at each corner.
+
+.. image:: wake_up.png
+
+6. Frequency response
+=====================
+
+The response below is from the ac bench of the same run, at the three
+corners, from the source EMF to the differential output with the ADC load.
+The dotted lines mark the 0.7 to 1.35 MHz window of the 0.5 dB edge.
+
+.. image:: frequency_response.png
+
+6.1 Model agreement
+-------------------
+
+The Verilog-A model (model/nunrc_filter.va, compiled by OpenVAF) holds the
+filter's resistors and capacitors and three behavioural op-amps with finite
+DC gain, unity-gain frequency, second pole, output resistance and a
+common-mode path with Gmc and Goc. Its parameters come from block
+simulations of the extracted op-amp and bias block and from single kit
+resistors and capacitors at each corner. The model bench runs those block
+simulations, the transistor filter's AC and the model's AC at each corner.
+Its figures from the run of section 4 are listed below.
+
+=====================================  =======  =======  =======  =============
+Figure                                 tt       slow     fast     Source
+=====================================  =======  =======  =======  =============
+op-amp DC gain (dB)                    60.36    62.65    55.97    core extracted
+op-amp unity-gain frequency (MHz)      4057     4384     3460     core extracted
+op-amp second pole (MHz)               161.5    167.6    154.0    core extracted
+Gmc (uA/V)                             -9.09    -17.47   -6.57    core extracted
+Goc (uA/V)                             0.346    0.358    0.397    core extracted
+RU (kOhm)                              35.01    38.12    32.17    kit resistor
+0.5 dB edge, transistors (MHz)         0.9723   0.7998   1.1857   core extracted
+0.5 dB edge, model (MHz)               0.9730   0.7999   1.1872   model
+edge error (%), limit 3                0.073    0.014    0.126    model
+ripple (dB)                            0.598    0.571    0.628    model
+attenuation at 4 MHz (dB)              39.11    44.38    33.72    model
+largest stable R, model (kOhm)         166.1    83.44    240.9    model
+largest stable R, criterion (kOhm)     166.1    83.42    240.9    criterion code
+=====================================  =======  =======  =======  =============
+
+The unity-gain frequency is that of the op-amp's transconductance into
+its own output capacitance, which the filter's resistive load does not
+see. The model's largest stable R is found from its own common-mode growth
+rate, and the criterion code's from the poles of its nodal network. The two
+agree within 0.015 % because the boundary pole crosses at s = 0, where only
+Gmc, Goc and the resistors count.
+
+6.2 Stopband and distortion (model)
+-----------------------------------
+
+Records too long for CI use the model. They were written by ``make
+model-records`` on commit bf4e936, whose circuits are those of this
+datasheet, and every figure below comes from the model except where a
+column says so. The stopband attenuation relative to the DC gain is listed
+below.
+
+======  ========  ========  =========  =========  ====================
+Corner  4 MHz     8 MHz     12 MHz     20 MHz     Transistors, 4 MHz
+======  ========  ========  =========  =========  ====================
+tt      39.1 dB   57.2 dB   67.5 dB    79.7 dB    39.2 dB
+slow    44.4 dB   62.5 dB   72.7 dB    84.9 dB    44.4 dB
+fast    33.7 dB   51.9 dB   62.2 dB    74.3 dB    33.8 dB
+======  ========  ========  =========  =========  ====================
+
+At every corner the least attenuation between 4 and 20 MHz is the value at
+4 MHz.
+
+The THD of a 200 kHz tone against its differential peak-to-peak amplitude
+is listed below. The model's only nonlinearity is a smooth limit of each
+op-amp's output stage, set from the opamp_swing bench of the same corner,
+so these figures give the output stages' share alone. At slow the
+transistor filter's THD at 0.8 Vpp is 18 dB above the model's, so another
+mechanism (not identified here) sets the distortion at that corner.
+
+======  ========  ========  ========  ========  ========  ====================
+Corner  0.4 Vpp   0.8 Vpp   1.2 Vpp   1.6 Vpp   2 Vpp     Transistors, 0.8 Vpp
+======  ========  ========  ========  ========  ========  ====================
+tt      -100.3    -88.0     -80.5     -74.8     -70.2     -86.6
+slow    -99.9     -87.5     -79.9     -74.1     -69.3     -69.1
+fast    -98.0     -85.7     -78.3     -72.8     -68.3     -83.9
+======  ========  ========  ========  ========  ========  ====================
+
+All THD figures are in dB.
+
+7. Common-mode stability
+========================
+
+The op-amps carry no common-mode feedback. Each op-amp's output common
+mode is held by its negative Gmc through the filter's resistors, against
+its common-mode output conductance Goc. The common-mode half circuit gets a
+right-half-plane pole once the resistor level exceeds a bound set by Gmc
+and Goc, and the criterion margin is that bound over the chosen RU. The
+figures of the criterion bench at each corner are listed below, from the
+run of section 4.
+
+=============================================  =======  =======  =======
+Figure                                         tt       slow     fast
+=============================================  =======  =======  =======
+Gmc (uA/V)                                     -9.10    -17.51   -6.57
+Goc (uA/V)                                     0.346    0.358    0.397
+RU (kOhm)                                      35.01    38.12    32.17
+abs(Gmc) RU                                    0.318    0.667    0.211
+largest stable R (kOhm)                        166.0    83.2     240.9
+margin, limit 1.5                              4.74     2.18     7.49
+common mode held at RU (mV from VDDA/2)        6.0      10.8     1.5
+common mode outside the bound (V from rail)    0.158    0.125    0.239
+=============================================  =======  =======  =======
+
+The outside run uses all filter resistors scaled together by 7.1 (tt),
+3.3 (slow) and 11.2 (fast), and lasts until A3's common mode has settled.
+
+The map below shows the model's stability boundary over RU and Gmc at each
+corner's Goc, from ``make model-records`` on commit bf4e936, with the three
+corners' operating points. The filter is stable below the boundary. The
+boundaries of the three corners almost coincide, because Goc differs little
+between them, and slow, where Gmc is largest, sits nearest the boundary.
+
+.. image:: stability_map.png
+
+In the criterion bench, one transient at RU holds every op-amp's output
+common mode near VDDA/2, and one at a resistor level well outside the bound
+drives it to a rail. Both are rows of section 4 (cm_hold_inside_bound and
+cm_rail_outside_bound).
+
+8. Crossings
+============
+
+The short benches were also run once outside CI at the crossings that the
+supply, temperature and passive ranges allow, with the core extracted
+(``make crossings``, on the circuits of commit 5cb5c86, which are the
+circuits of this datasheet). The crossings are listed below.
+
+====================  =======  ======  ======  ===========
+Crossing              Process  VDDA    Temp    Res and cap
+====================  =======  ======  ======  ===========
+hot_res_high          ss       1.62 V  125 C   high
+cold_res_low          ff       1.98 V  -40 C   low
+fast_hot_low_supply   ff       1.62 V  125 C   low
+slow_low_passives     ss       1.62 V  -40 C   low
+fast_high_passives    ff       1.98 V  125 C   high
+====================  =======  ======  ======  ===========
+
+Every row of the ac, thd, criterion, opamp_loop, bias_loop and wake benches
+was met at every crossing. The extremes are listed below.
+
+=====================================  ==========  ===================
+Figure                                 Extreme     Crossing
+=====================================  ==========  ===================
+0.5 dB passband edge                   0.707 MHz   fast_high_passives
+0.5 dB passband edge                   1.342 MHz   slow_low_passives
+passband ripple                        0.638 dB    fast_hot_low_supply
+attenuation at 4 MHz                   30.5 dB     slow_low_passives
+THD, 0.8 Vpp differential at 200 kHz   -73.8 dB    slow_low_passives
+criterion margin                       2.92        slow_low_passives
+op-amp phase margin                    55.9 deg    slow_low_passives
+bias loop phase margin                 62.5 deg    cold_res_low
+wake-up, COUNT 16                      4.59 us     hot_res_high
+wake-up, COUNT 26                      5.59 us     hot_res_high
+=====================================  ==========  ===================
+
+Two fixed-seed mismatch draws of the wake bench at each crossing settled
+within 0.01 us of the nominal run.
+
+9. Mismatch
+===========
+
+Mismatch is run with fixed seeds at tt and slow, where Gmc, and with it the
+common-mode error of a given current imbalance, is largest. The
+specification's row takes the largest output common-mode error of the three
+op-amps in each of 16 samples at each corner, and the project rows take the
+mean less and plus three sigma of each op-amp's error over 32 samples. Both
+are in the table of section 4. The largest error of the 16 samples is
+98.1 mV (slow, sample 12) against the limit of 100 mV, so the row is met
+with almost no margin. A2 and A3 miss the project rows at three sigma, as
+section 4.2 says. The error is set mostly by the replica's folding sources
+and tail, whose imbalance shifts the folding current of every op-amp.
+
+10. Noise
+=========
+
+The integrated differential output noise from 1 kHz to 1 MHz is 137.6 uV
+rms at tt, 130.7 uV rms at slow and 140.2 uV rms at fast, from the run of
+section 4, against the stretch limit of 250 uV rms. The figures are
+estimates from ngspice's .noise at the operating point with READY high,
+because ngspice has no periodic noise analysis. The sequencer's clock is
+gated off once READY is high, so no clock runs while the filter is in use.
+
+ngspice turns the kit's voltage-dependent res_high_po into a noiseless
+behavioural resistor, so the noise bench adds each filter resistor's
+thermal noise with a plain resistor of its corner value in parallel,
+cancelled in conductance by a noiseless negative one. The resistors of the
+bias block are left silent. They act on the bias lines, which move both
+outputs of an op-amp together.
+
+11. Wake sequencer
+==================
+
+The sequencer (rtl/nunrc_wake.sv) is synthesised onto sky130_fd_sc_hd. Its
+flip-flops are clocked through the kit's latch-based clock gate
+(sky130_fd_sc_hd__dlclkp_1), which is enabled only while PD is low and
+INT_SHORT is high, so the clock stops in power-down and again once READY is
+high. The sequencer's share of the power-down current was 0.071 uA at tt
+in the powerdown bench (signoff sim on the schematic of commit 6fdc44d),
+mostly the charging of the gate's own CLK input. The whole macro's
+power-down current is in section 4.
+
+The logic figures are listed below. The testbench and the reset test run
+the RTL in Icarus, and the power-up case runs the synthesised cells with
+the kit's Verilog models. The flow figures are from the kit's stock
+OpenROAD flow on platform sky130hd at 10 MHz, timed at the ss_n40C_1v60
+and ff_n40C_1v95 Liberty views with a 5 % derate.
+
+=====================  ======  ======  ======================================
+Figure                 Value   Limit   Source
+=====================  ======  ======  ======================================
+testbench failures     0       0       RTL, 78 checks, and cells, 9 checks
+unknown outputs        0       0       RTL, 20,400 samples after PD
+power-up on the RTL    9 of 9          RTL, a listed miss
+routing violations     0       0       detailed router of the stock flow
+setup slack            76.92   >= 0    ns, at ss_n40C_1v60
+hold slack             0.165   >= 0    ns, at ff_n40C_1v95
+=====================  ======  ======  ======================================
+
+The figures are from the sequencer and flow benches of the run of
+section 4.
+
+The testbench checks the exact count for COUNT 1, 13, 16, 26, 31 and 0
+(32 cycles), PD pulses of 20 and 60 ns while READY is high and in the
+middle of a count, PD raised while CLK is stopped low and high, and PD
+falling at five phases of CLK. The reset test samples INT_SHORT and READY
+every 5 ns after PD is asserted and counts every unknown value. The
+power-up case holds PD high from time zero with every flip-flop unknown.
+On the cells, READY stays low until a full count after PD first falls. On
+the RTL it fails, because the RTL's flip-flops respond only to the rising
+edge of PD (section 4.2).
+
+12. Layout and area
+===================
+
+The op-amp and the bias block are drawn by one klayout.db script, pass the
+kit's KLayout DRC deck and Magic's rules with no error, and match their
+schematics in LVS. The sequencer is placed and routed by the stock flow.
+The areas are listed below.
+
+==========  ===============================  ===========  ==================
+Block       Size                             Area         Source
+==========  ===============================  ===========  ==================
+nunrc_ota   168.8 x 281.5 um                 47,510 um2   drawn, three used
+nunrc_bias  174.8 x 630.1 um                 110,110 um2  drawn
+nunrc_wake  46.53 x 46.53 um die             2,165 um2    routed by the flow
+==========  ===============================  ===========  ==================
+
+The three op-amps and the bias block cover 252,640 um2 before the
+filter's passives and wiring. The capacitor plates alone add 15,700 um2
+(two C1 and four of CA and CB), and the twelve filter resistors about
+680 um2 of poly.
+
+The input pairs of the op-amp and of the replica are drawn as common
+centroids in two rows, each in its own p-well over deep n-well with its
+body on its tail. The folding sources and sinks are interdigitated with
+end dummies. The transmission gates, the filter's resistors and capacitors
+and the wiring between the blocks are not drawn, and the filter is
+simulated with them as netlists. The two drawn cells are shown below.
+
+.. image:: nunrc_ota_layout.png
+
+.. image:: nunrc_bias_layout.png
+
+13. Application notes
+=====================
+
+PD must be held high while VDDA ramps. The sequencer's flip-flops have no
+power-on reset, and only PD puts them in a known state.
+
+The short must cover the bias settling and leave time for the filter. The
+integrators are released after 2 + COUNT cycles of CLK, less the phase of
+the PD fall. At 10 MHz, COUNT from 13 to 26 gives 1.5 to 2.8 us, which is
+the window for any clock: COUNT + 2 clock periods must lie between 1.5 us
+(the bias start-up limit) and 2.8 us (the release that was run at the
+slowest corner within the 6 us wake-up limit). COUNT is not clamped. A
+value of 1 to 31 gives that many cycles, and 0 gives 32. COUNT must not
+change while PD is low.
+
+The source's common mode must be VDDA/2. The op-amps carry no common-mode
+feedback, so an input common-mode offset reaches the output common mode of
+every op-amp through the filter's resistors. The load must draw no DC
+current from the outputs, as the ADC's sampling capacitor does not. IBIAS
+is a 10 uA current into the macro from a PMOS mirror, as the benches drive
+it, and it is disconnected in power-down.
