@@ -14,8 +14,12 @@ Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
 
 * PD and CLK with real edges
+* CLK stops after 60 cycles (6 us), past the 34 edges after the PD fall that
+* the longest count (COUNT 0) needs. Each clock edge forces short time steps
+* over the whole netlist, and the sequencer gates its own clock once READY is
+* high.
 Vpdsrc  pdsrc  0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-Vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+Vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n 60)
 Xpd     pdsrc  pd  vbench 0 bench_edge
 Xclk    clksrc clk vbench 0 bench_edge
 

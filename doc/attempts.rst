@@ -195,3 +195,25 @@ in length, so the bias loop would set every op-amp's current with a
 process- and temperature-dependent error. Larger op-amp devices cost phase
 margin, as attempt 2 shows. The rows therefore stand pending with their
 figures.
+
+9. Sequencer power-up on the RTL
+================================
+
+The case holds PD high from time zero with every flip-flop unknown, and
+READY must stay low until a full count after PD first falls. It is the
+power-up bench (benches/nunrc_wake_power_up_tb.sv), 9 checks over COUNT 1,
+16 and 0.
+
+#. RTL in Icarus, PD high from time zero: 9 of 9 checks fail. The RTL's
+   flip-flops act on the rising edge of PD, which never comes, so INT_SHORT
+   and READY stay unknown.
+#. Synthesised sky130_fd_sc_hd cells with the kit's Verilog models, the
+   same case: 9 of 9 pass, because the cells' set and reset follow the PD
+   level. This result counts in sequencer.failures.
+#. RTL with PD unknown until 1 ns and high after it, as PD rises with VDDA:
+   9 of 9 pass (a scratch copy of the bench, iverilog 13, run once).
+
+An edge-triggered flip-flop in synthesisable RTL cannot respond to a level
+that is already present at time zero. A simulation-only block that presets
+the flip-flops would make the RTL pass by stating what the bench checks,
+so none was added. The strict case stays a listed miss on the RTL.

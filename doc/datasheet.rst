@@ -114,7 +114,8 @@ met "on the schematic". "model vs. core extracted" compares the Verilog-A
 model with that transistor filter.
 
 .. begin generated specification table
-.. Written by nunrc/datasheet_table.py from the CI run of commit 05d2204 on 2026-12-24.
+
+The table was written by nunrc/datasheet_table.py from the CI run of commit 28fced8 on 2026-12-24.
 
 ======================  ===========  ======  ===============  ===============  ======  =======  ========================
 Row                     Limit        Unit    tt               slow             fast    Status   Source
@@ -137,18 +138,18 @@ cm_hold_inside_bound    <= 100       mV      6.024            10.81            1
 cm_rail_outside_bound   <= 0.25      V       0.1584           0.1249           0.2389  met      core extracted
 cm_hold_mismatch        <= 100       mV      16.99 to 65.5    15.42 to 98.09           met      core extracted
 model_edge_agreement    <= 3         %       0.0734           0.0135           0.126   met      model vs. core extracted
-sequencer_bench         <= 0                 0                                         met      RTL in Icarus
+sequencer_bench         <= 0                 0                                         met      RTL and cells in Icarus
 sequencer_reset         <= 0                 0                                         met      RTL in Icarus
 sequencer_route         <= 0                 0                                         met      OpenROAD flow
 sequencer_setup_slack   >= 0         ns      76.92                                     met      OpenROAD flow
 sequencer_hold_slack    >= 0         ns      0.1648                                    met      OpenROAD flow
+wakeup_time_count_26    <= 6         us      4.853            5.299            4.531   met      core extracted
 opamp_current_startup   <= 1.5       us      0.5622           0.7719           0.4496  met      core extracted
 gmc_over_goc            >= 3                 26.27            48.93            16.56   met      core extracted
 bias_loop_low_supply    >= 45        deg     78.01            87.47            62.65   met      core extracted
 cm_mismatch_a1          -100 to 100  mV      -72.53 to 57.28  -64.67 to 39.57          met      core extracted
-cm_mismatch_a2          -100 to 100  mV      -105.9 to 95.59  -89.7 to 77.27           error    core extracted
-cm_mismatch_a3          -100 to 100  mV      -98.57 to 78.24  -118.9 to 86.02          error    core extracted
-wakeup_time_count_26    <= 6         us      4.853            5.299            4.531   met      core extracted
+cm_mismatch_a2          -100 to 100  mV      -105.9 to 95.59  -89.7 to 77.27           missed   core extracted
+cm_mismatch_a3          -100 to 100  mV      -98.57 to 78.24  -118.9 to 86.02          missed   core extracted
 ======================  ===========  ======  ===============  ===============  ======  =======  ========================
 
 .. end generated specification table
@@ -212,7 +213,13 @@ edges shortens this by the phase of the fall.
 
 The wake-up waveform below was simulated at the three corners with a
 +0.4 V differential DC input. It shows PD, INT_SHORT and READY at slow and
-the differential and common-mode output at each corner.
+the differential and common-mode output at each corner. While the bias
+starts, the output common mode rises towards VDDA for about 0.5 us with the
+integrators still shorted, and it is back at VDDA/2 more than 1 us before
+the release. PD is high before 2 us, and INT_SHORT rises at 1 ns, where the
+bench gives the co-simulated sequencer its power-up edge. In that run CLK
+ran for the whole record. The wake bench now stops it after 60 cycles,
+past the longest count, which gave the same figures at slow.
 
 .. image:: wake_up.png
 

@@ -12,11 +12,12 @@ CORNERS = ("tt", "slow", "fast")
 BEGIN   = ".. begin generated specification table"
 END     = ".. end generated specification table"
 
-# where each bench's figures come from
+# where a figure, or else its bench's figures, come from
 SOURCES = {
-    "model":     "model vs. core extracted",
-    "sequencer": "RTL and cells in Icarus",
-    "flow":      "OpenROAD flow",
+    "model":                     "model vs. core extracted",
+    "sequencer.failures":        "RTL and cells in Icarus",
+    "sequencer.unknown_outputs": "RTL in Icarus",
+    "flow":                      "OpenROAD flow",
 }
 DEFAULT_SOURCE = "core extracted"
 STATUS = {"pass": "met", "fail": "missed"}
@@ -118,9 +119,10 @@ def table(rows, values, status):
     for row in rows:
         corners = values.get(row["name"], {})
         bench = row["figure"].split(".")[0]
+        source = SOURCES.get(row["figure"], SOURCES.get(bench, DEFAULT_SOURCE))
         lines.append((row["name"], limit_text(row), row.get("unit", ""),
                       *(corner_text(corners.get(corner, [])) for corner in CORNERS),
-                      status_text(row, status), SOURCES.get(bench, DEFAULT_SOURCE)))
+                      status_text(row, status), source))
 
     widths = [max(len(text) for text in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
@@ -134,7 +136,7 @@ def replace_block(text, block, note):
         raise TableError("the datasheet needs exactly one pair of table markers")
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n.. {note}\n\n{block}\n\n{END}{tail}"
+    return f"{head}{BEGIN}\n\n{note}\n\n{block}\n\n{END}{tail}"
 
 
 # ------------------------------------------------------------------------------
@@ -153,7 +155,7 @@ def main(argv=None):
         block = table(read_rows(arguments.config), read_values(run / "spec" / "values.csv"),
                       read_status(run / "report.json"))
         path = Path(arguments.datasheet)
-        note = f"Written by nunrc/datasheet_table.py from {arguments.label}."
+        note = f"The table was written by nunrc/datasheet_table.py from {arguments.label}."
         path.write_text(replace_block(path.read_text(), block, note))
     except (OSError, TableError) as error:
         print(f"datasheet table: {error}", file=sys.stderr)

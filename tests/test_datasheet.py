@@ -89,7 +89,7 @@ def test_rerun_keeps_one_table(tmp_path):
     config, sheet = write_run(tmp_path)
     for _ in range(2):
         assert datasheet_table.main([str(config), str(tmp_path), str(sheet), "--label", "run"]) == 0
-    assert sheet.read_text().count("Written by") == 1
+    assert sheet.read_text().count("was written by") == 1
 
 
 @pytest.mark.parametrize("values", ["", "row,where,value\nedge,tt,abc\n", "name,value\nedge,1\n"])
