@@ -49,6 +49,7 @@ criterion.rail_ocm_v       0.221         0.110         0.225                0.12
 opamp_loop.pm_deg          58.4          58.0          61.5                 55.9               62.0
 opamp_loop.ugf_mhz         135           210           151                  193                159
 bias_loop.pm_deg           81.6          62.5          62.6                 77.3               72.3
+opamp_loop_a3.pm_deg       88.8          70.6          76.5                 60.7               72.8
 wake.settle_us             4.59          3.32          3.59                 3.37               4.58
 wake.settle_us (COUNT 13)  4.29          3.02          3.29                 3.07               4.28
 wake.settle_us (COUNT 26)  5.59          4.32          4.59                 4.37               5.58
@@ -58,6 +59,11 @@ wake.supply_start_us       0.63          0.52          0.55                 0.70
 
 The mismatch draws of wake gave a settling time within 0.01 us of the
 nominal run at every crossing, and at most 4.60 us (hot_res_high).
+
+The opamp_loop_a3 bench (A3 in the reset configuration with R4, the
+output wiring and the ADC load) was added after that run and was run once
+at the five crossings with ``signoff sim benches/crossings.toml
+opamp_loop_a3`` on the same circuits. Its row holds at every crossing.
 
 3. Close cases
 ==============

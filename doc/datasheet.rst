@@ -377,13 +377,15 @@ attenuation at 4 MHz                   30.5 dB     slow_low_passives
 THD, 0.8 Vpp differential at 200 kHz   -73.8 dB    slow_low_passives
 criterion margin                       2.92        slow_low_passives
 op-amp phase margin                    55.9 deg    slow_low_passives
+A3 phase margin with the ADC load      60.7 deg    slow_low_passives
 bias loop phase margin                 62.5 deg    cold_res_low
 wake-up, COUNT 16                      4.59 us     hot_res_high
 wake-up, COUNT 26                      5.59 us     hot_res_high
 =====================================  ==========  ===================
 
 Two fixed-seed mismatch draws of the wake bench at each crossing settled
-within 0.01 us of the nominal run.
+within 0.01 us of the nominal run. The A3 phase margin was run at the
+crossings separately, after its bench was added, on the same circuits.
 
 9. Mismatch
 ===========
