@@ -115,7 +115,7 @@ model with that transistor filter.
 
 .. begin generated specification table
 
-The table was written by nunrc/datasheet_table.py from the CI run of commit 28fced8 on 2026-12-24.
+The table was written by nunrc/datasheet_table.py from the CI run of commit 4fc4fc9 on 2026-12-24.
 
 ======================  ===========  ======  ===============  ===============  ======  =======  ========================
 Row                     Limit        Unit    tt               slow             fast    Status   Source
@@ -145,6 +145,7 @@ sequencer_setup_slack   >= 0         ns      76.92                              
 sequencer_hold_slack    >= 0         ns      0.1648                                    met      OpenROAD flow
 wakeup_time_count_26    <= 6         us      4.853            5.299            4.531   met      core extracted
 opamp_current_startup   <= 1.5       us      0.5622           0.7719           0.4496  met      core extracted
+opamp_a3_phase_margin   >= 55        deg     81.58            61.29            69.49   met      core extracted
 gmc_over_goc            >= 3                 26.27            48.93            16.56   met      core extracted
 bias_loop_low_supply    >= 45        deg     78.01            87.47            62.65   met      core extracted
 cm_mismatch_a1          -100 to 100  mV      -72.53 to 57.28  -64.67 to 39.57          met      core extracted
@@ -217,9 +218,9 @@ the differential and common-mode output at each corner. While the bias
 starts, the output common mode rises towards VDDA for about 0.5 us with the
 integrators still shorted, and it is back at VDDA/2 more than 1 us before
 the release. PD is high before 2 us, and INT_SHORT rises at 1 ns, where the
-bench gives the co-simulated sequencer its power-up edge. In that run CLK
-ran for the whole record. The wake bench now stops it after 60 cycles,
-past the longest count, which gave the same figures at slow.
+bench gives the co-simulated sequencer its power-up edge. CLK stops after 60
+cycles, past the longest count, because the sequencer gates its own clock
+once READY is high.
 
 .. image:: wake_up.png
 

@@ -1,6 +1,6 @@
-=======================================
+==========================================
 Failure: filter resistors silent in .noise
-=======================================
+==========================================
 
 1. Symptom
 ==========

@@ -22,7 +22,7 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 28fced8 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 31 min 35 s on 8 cores). The wake bench's clock was then stopped after 60 cycles, past the longest count, which halves each wake run and gave the same figures at slow to the last digit (`signoff sim signoff/nunrc.toml wake --corner slow`). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("core extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 4fc4fc9 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 20 min 22 s on 8 cores). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("core extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
