@@ -28,9 +28,10 @@ negative value with noisy=0 beside it, so the conductances cancel and only
 the thermal noise is added. The corner's values are taken in the control
 block from single kit resistors of the RIN, RU and RQ lengths. The
 single-resistor check with the pair gave 24.5 nV/rtHz for the kit's
-36 kOhm. With the fix, ``signoff sim signoff/nunrc.toml noise`` gave
-137.6 uV rms at tt, 130.7 uV rms at slow and 140.2 uV rms at fast, against
-the stretch limit of 250 uV rms.
+36 kOhm. With the fix (commit 341cec0), ``signoff sim signoff/nunrc.toml
+noise`` gave 137.6 uV rms at tt, 130.7 uV rms at slow and 140.2 uV rms at
+fast with the core extracted, against the stretch limit of 250 uV rms. The
+CI run of commit 4fc4fc9 gave the same figures.
 
 The resistors of the bias block (divider, degeneration, compensation zero)
 are still silent. They act on the bias lines, which move both outputs of
