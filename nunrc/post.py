@@ -7,12 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
-from nunrc import distortion, response, settling
+from nunrc import decay, distortion, response, settling
 from nunrc.waveform import read_wrdata
 
 STOPBAND_HZ     = 4e6
 THD_TONE_HZ     = 200e3
 HOLD_WINDOW     = 1e-6             # cm_hold averaging window, s
+SETTLE_WINDOW   = 2e-6             # cm_hold settle test span, s
+SETTLE_SPAN     = 0.2e-6           # averaging at each end of that span, s
+SETTLE_LIMIT    = 0.1e-3           # largest common-mode drift over the span, V
+OUTPUT_CM       = ("ocm1", "ocm2", "ocm3")
+
+# Slowest common-mode time constant (s) of the nominal cm_hold run and the
+# criterion margin at each corner, which turn a sample's decay rate into a
+# margin estimate. Both come from the CI run named in doc/notes_nunrc_ota.rst.
+CM_DECAY_REFERENCE = {
+}
 WAKE_DIFF_TOL   = 0.01             # relative to the final differential output
 WAKE_CM_TOL     = 20e-3            # V
 BIAS_TOL        = 10e-3            # V, replica output
@@ -47,19 +57,61 @@ def post_thd(path):
     }
 
 
-def post_cm_hold(path):
-    data = read_wrdata(path, ("time", "vdda", "ocm1", "ocm2", "ocm3"), min_rows=4)
+def post_cm_hold(path, corner=None):
+    data = read_wrdata(path, ("time", "vpd", "vmark", "vdda", "ocm1", "ocm2", "ocm3"),
+                       min_rows=4)
     time = data["time"]
-    start = time[-1] - HOLD_WINDOW
-    if start < time[0]:
-        raise PostError(f"{path}: record is shorter than {HOLD_WINDOW * 1e6:g} us")
+    release = settling.release_time(time, data["vpd"])
+    step = _step_time(time, data["vmark"])
+    if step - SETTLE_WINDOW < release:
+        raise PostError(f"{path}: the step comes less than "
+                        f"{SETTLE_WINDOW * 1e6:g} us after the PD release")
 
-    middle = settling.window_mean(time, data["vdda"], start) / 2
+    # settled before the step
+    middle = settling.window_mean(time, data["vdda"], step - HOLD_WINDOW) / 2
     figures = {}
-    for name in ("ocm1", "ocm2", "ocm3"):
-        figures[f"{name}_mv"] = 1e3 * (settling.window_mean(time, data[name], start) - middle)
-    worst = max(abs(value) for value in figures.values())
-    return {"ocm_error_mv": worst, **figures}
+    rates = {}
+    for stage, name in enumerate(OUTPUT_CM, start=1):
+        signal = data[name]
+        moved = _window(time, signal, step - SETTLE_SPAN, step) \
+            - _window(time, signal, step - SETTLE_WINDOW, step - SETTLE_WINDOW + SETTLE_SPAN)
+        if abs(moved) >= SETTLE_LIMIT:
+            raise PostError(f"{path}: {name} moved {moved * 1e3:.3f} mV over the "
+                            f"{SETTLE_WINDOW * 1e6:g} us before the step, so it has "
+                            "not settled")
+        figures[f"{name}_mv"] = 1e3 * (_window(time, signal, step - HOLD_WINDOW, step) - middle)
+        try:
+            rates[stage] = decay.fit_rate(time, signal, step)
+        except decay.DecayError as error:
+            raise PostError(f"{path}: {name}: {error}") from None
+        figures[f"tau{stage}_us"] = 1e6 / rates[stage][0]
+
+    # the output that shows the slow mode most sets the margin
+    slowest, _ = max(rates.values(), key=lambda found: abs(found[1]))
+    figures["ocm_error_mv"] = max(abs(figures[f"{name}_mv"]) for name in OUTPUT_CM)
+    reference = CM_DECAY_REFERENCE.get(corner)
+    if reference is not None:
+        reference_tau, reference_margin = reference
+        figures["tau_reference_ratio"] = 1 / (slowest * reference_tau)
+        figures["margin_estimate"] = decay.margin_estimate(slowest, reference_tau,
+                                                           reference_margin)
+    return figures
+
+
+def _step_time(time, mark):
+    rising = np.nonzero((mark[:-1] < 0.5) & (mark[1:] >= 0.5))[0]
+    if rising.size != 1:
+        raise PostError("the step marker must rise exactly once")
+    i = rising[0]
+    return float(time[i] + (0.5 - mark[i]) / (mark[i + 1] - mark[i]) * (time[i + 1] - time[i]))
+
+
+def _window(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise PostError(f"no samples between {start * 1e6:.3g} and {stop * 1e6:.3g} us")
+    t = time[inside]
+    return float(np.trapezoid(signal[inside], t) / (t[-1] - t[0]))
 
 
 def post_wake(path):
@@ -93,7 +145,11 @@ BENCHES = {
 def figures(bench, run_dir):
     if bench not in BENCHES:
         raise PostError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
-    values = BENCHES[bench](Path(run_dir) / f"{bench}.txt")
+    path = Path(run_dir) / f"{bench}.txt"
+    if bench == "cm_hold":
+        values = post_cm_hold(path, os.environ.get("SIGNOFF_CORNER"))
+    else:
+        values = BENCHES[bench](path)
     for name, value in values.items():
         if not np.isfinite(value):
             raise PostError(f"{bench}.{name} is not finite")

@@ -46,12 +46,22 @@ def thd_columns():
     return {"time": time, "voutd": voutd, "vind": vind}
 
 
-def cm_columns(offsets):
-    time = np.linspace(0, 5e-6, 2001)
-    columns = {"time": time, "vdda": np.full_like(time, 1.8)}
+def cm_columns(offsets, tau=1.5e-6, step=16e-6):
+    time = np.concatenate((np.linspace(0, step - 1e-9, 1601), np.linspace(step, step + 12e-6, 1201)))
+    release = 2.1e-6
+    after_release = np.clip(time - release, 0, None)
+    after_step = np.clip(time - step, 0, None)
+    columns = {
+        "time":  time,
+        "vpd":   np.where(time < 0.2e-6, 1.8, 0.0),
+        "vmark": np.where(time < step, 0.0, 1.0),
+        "vdda":  np.full_like(time, 1.8),
+    }
     for n, offset in enumerate(offsets, start=1):
-        # a large start-up error that is gone before the last microsecond
-        columns[f"ocm{n}"] = 0.9 + offset + 0.3 * np.exp(-time / 0.3e-6)
+        # a start-up error that is gone before the step, then the probe response
+        startup = np.where(time < release, 0.3, 0.3 * np.exp(-after_release / 0.3e-6))
+        probe = -0.005 * n * (1 - np.exp(-after_step / tau))
+        columns[f"ocm{n}"] = 0.9 + offset + startup + probe
     return columns
 
 
@@ -229,10 +239,48 @@ def test_cm_hold_garbled_value(tmp_path, monkeypatch, capsys):
 
 def test_cm_hold_too_short(tmp_path, monkeypatch, capsys):
     columns = cm_columns((0.0, 0.0, 0.0))
-    keep = columns["time"] < 0.8e-6
+    keep = columns["time"] < 10e-6
     write_wrdata(tmp_path / "cm_hold.txt", {name: value[keep] for name, value in columns.items()})
     code, _, error = run("cm_hold", tmp_path, monkeypatch, capsys)
-    assert code != 0 and "shorter" in error
+    assert code != 0 and "step marker" in error
+
+
+def test_cm_hold_not_settled(tmp_path, monkeypatch, capsys):
+    columns = cm_columns((0.0, 0.0, 0.0))
+    drift = np.clip(columns["time"] - 2.1e-6, 0, None)
+    columns["ocm2"] = columns["ocm2"] + 0.02 * np.exp(-drift / 5e-6)
+    write_wrdata(tmp_path / "cm_hold.txt", columns)
+    code, _, error = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code != 0 and "ocm2" in error and "not settled" in error
+
+
+@pytest.mark.parametrize("tau", [1.5e-6, 3.0e-6])
+def test_cm_hold_decay(tmp_path, monkeypatch, capsys, tau):
+    write_wrdata(tmp_path / "cm_hold.txt", cm_columns((0.0, 0.0, 0.0), tau=tau))
+    code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    for n in (1, 2, 3):
+        assert figures[f"tau{n}_us"] == pytest.approx(1e6 * tau, rel=0.01)
+
+
+def test_cm_hold_margin_from_reference(tmp_path, monkeypatch, capsys):
+    # a reference run of 1.5 us at a margin of 2 has an open time constant
+    # of 0.75 us, so a sample of 3 us has a loop gain of 0.75
+    monkeypatch.setitem(post.CM_DECAY_REFERENCE, "tt", (1.5e-6, 2.0))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    write_wrdata(tmp_path / "cm_hold.txt", cm_columns((0.0, 0.0, 0.0), tau=3e-6))
+    code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["margin_estimate"] == pytest.approx(4 / 3, rel=0.01)
+    assert figures["tau_reference_ratio"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_cm_hold_no_reference_no_margin(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    write_wrdata(tmp_path / "cm_hold.txt", cm_columns((0.0, 0.0, 0.0)))
+    code, figures, _ = run("cm_hold", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert "margin_estimate" not in figures and "tau3_us" in figures
 
 
 def test_unknown_bench_and_no_dir(tmp_path, monkeypatch, capsys):
