@@ -52,6 +52,15 @@ xr3p  y2p  x3n VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU
 xr3n  y2n  x3p VSSA sky130_fd_pr__res_high_po_0p69 l={ru_l*rscale} $ RU
 xcbp  x3n  OUTN sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CB, pair at 1.0689 of the edge
 xcbn  x3p  OUTP sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CB, pair at 1.0689 of the edge
+* Common-mode path
+* Each A3 output reaches both A3 inputs through RC, so the two currents into
+* a virtual ground cancel in differential mode and A3 stays an integrator. In
+* common mode they hold A3's output through its own Gmc, as RF does for A1
+* and RQ for A2, which A3 otherwise lacks.
+xrcpp OUTP x3p VSSA sky130_fd_pr__res_high_po_0p69 l={rc_l*rscale} $ RC = 8 RU, weak so a bound remains at fast
+xrcpn OUTP x3n VSSA sky130_fd_pr__res_high_po_0p69 l={rc_l*rscale} $ matches xrcpp
+xrcnp OUTN x3p VSSA sky130_fd_pr__res_high_po_0p69 l={rc_l*rscale} $ matches xrcpp
+xrcnn OUTN x3n VSSA sky130_fd_pr__res_high_po_0p69 l={rc_l*rscale} $ matches xrcpp
 xs3p  x3n  OUTN INT_SHORT VDDA VSSA nunrc_switch
 xs3n  x3p  OUTP INT_SHORT VDDA VSSA nunrc_switch
 xa3   x3p  x3n OUTN OUTP vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota

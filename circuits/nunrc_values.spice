@@ -7,6 +7,7 @@
 .param ru_l   = 73.21   $ RU, 35 kOhm at tt
 .param rin_l  = 71.08   $ RU less the 1 kOhm source
 .param rq_l   = 125.67  $ RQ = 1.706 RU, sets Q
+.param rc_l   = 593.6   $ RC = 8 RU, A3 common-mode path
 .param c1_w   = 60      $ C1 = 7.26 pF, real pole at 0.6265 of the edge
 .param c1_l   = 60.3
 .param cab_w  = 46      $ CA = CB = 4.25 pF, pair at 1.0689 of the edge

@@ -53,6 +53,7 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
     parameter real rin    = 34e3     from (0:inf);  // A1 input, less the source
     parameter real ru     = 35e3     from (0:inf);  // RF, R1, R4 and R3
     parameter real rq     = 59.7e3   from (0:inf);  // A2 damping, sets Q
+    parameter real rc     = 280e3    from (0:inf);  // A3 common-mode path, each of four
     parameter real c1     = 7.26e-12 from (0:inf);  // A1 integrating capacitor
     parameter real cab    = 4.25e-12 from (0:inf);  // CA and CB
     parameter real cwx    = 20e-15   from [0:inf);  // wiring, each virtual ground
@@ -102,6 +103,12 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
         `CAP(x3n, outn, cab)
         `CAP(x3p, outp, cab)
         `OPAMP(x3p, x3n, outn, outp, d3)
+
+        // A3 common-mode path, each output to both inputs
+        `RES(outp, x3p, rc)
+        `RES(outp, x3n, rc)
+        `RES(outn, x3p, rc)
+        `RES(outn, x3n, rc)
 
         // wiring
         `CAP(x1p, vssa, cwx)

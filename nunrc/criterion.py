@@ -47,6 +47,7 @@ def filter_capacitors(unit_resistance=DESIGN_RU, edge_hz=EDGE_HZ):
 _DRAWN     = values.nominal()
 RU_NOMINAL = _DRAWN["ru"]
 Q_RATIO    = _DRAWN["q"]           # RQ / RU
+PAIR_RATIO = _DRAWN["pair"]        # RC / RU, A3 common-mode path
 C1, CA, CB = _DRAWN["c1"], _DRAWN["ca"], _DRAWN["cb"]
 
 
@@ -104,13 +105,15 @@ def _add_opamps(net, gmc, goc, output_capacitance):
 
 
 def nunrc_network(resistance, gmc, goc, c1=C1, ca=CA, cb=CB,
-                  output_capacitance=0.0, adc_load=ADC_LOAD, q=Q_RATIO):
+                  output_capacitance=0.0, adc_load=ADC_LOAD, q=Q_RATIO, pair=PAIR_RATIO):
     """Return (G, C) of the NUNRC common-mode half circuit.
 
     All resistors scale together with resistance (RIN, RF, R1, R4 and R3 equal
-    it, RQ is q times it), while C1, CA and CB stay fixed. RIN includes the
-    source resistance. The crossed R4 is an ordinary connection in common
-    mode. output_capacitance is one value or one per op-amp (A1, A2, A3), and
+    it, RQ is q times it and each RC of A3's common-mode path pair times
+    it), while C1, CA and CB stay fixed. RIN includes the source resistance.
+    The crossed R4 is an ordinary connection in common mode, and so are the
+    four RC, which join y3 to x3 as two in parallel per side. pair=None
+    leaves the path out. output_capacitance is one value or one per op-amp (A1, A2, A3), and
     adc_load sits on the A3 output. Nodes are x1, x2, x3 (virtual grounds) and
     y1, y2, y3 (outputs).
     """
@@ -128,9 +131,11 @@ def nunrc_network(resistance, gmc, goc, c1=C1, ca=CA, cb=CB,
     net.capacitor("y2", "x2", ca)
     net.resistor("y3", "x2", r)
 
-    # A3 integrator
+    # A3 integrator and its common-mode path
     net.resistor("y2", "x3", r)
     net.capacitor("y3", "x3", cb)
+    if pair is not None:
+        net.resistor("y3", "x3", pair * r / 2)
 
     # op-amps and loads
     _add_opamps(net, gmc, goc, output_capacitance)
@@ -246,16 +251,25 @@ def boundary_product(goc_r=0.0, model=nunrc_network, **values):
     return found
 
 
-def ratio_threshold(q=Q_RATIO):
+def ratio_threshold(q=Q_RATIO, pair=PAIR_RATIO):
     """Smallest |Gmc| / Goc for which a right-half-plane pole exists at some R.
 
-    Closed form for the NUNRC common-mode half circuit: the large-R limit of
-    its DC determinant changes sign when r^2 - r/q - (2 + 1/q) > 0, which is
-    r > 1.93 for q = 1.706. Below it the determinant keeps its sign for every
-    R, so largest_stable_r returns math.inf.
+    Closed form for the NUNRC common-mode half circuit. At large R each
+    op-amp output is -(|Gmc| / Goc) times its input, and the dividers set
+    x2 = (y1 + y2/q + y3) / (2 + 1/q) and x3 = (y2 + p y3) / (1 + p), where
+    p = 2 / pair is the common-mode path's conductance over 1/R. The DC
+    determinant changes sign at the positive root of
+    (1 - p/q) r^2 - ((2 + 1/q) p + (1 + p)/q) r - (2 + 1/q)(1 + p) = 0,
+    which is r = 1.93 for q = 1.706 without the path and 2.92 with RC = 8 RU.
+    Below it the determinant keeps its sign for every R, so largest_stable_r
+    returns math.inf.
     """
-    b = 1 / q
-    return (b + math.sqrt(b * b + 4 * (2 + b))) / 2
+    p = 0.0 if pair is None else 2 / pair
+    middle = 2 + 1 / q
+    if p >= q:
+        raise CriterionError("the common-mode path is too strong for any bound")
+    roots = np.roots([1 - p / q, -(middle * p + (1 + p) / q), -middle * (1 + p)])
+    return float(max(root.real for root in roots if abs(root.imag) < 1e-12))
 
 
 def stable_gmc_range(resistance, goc, model=nunrc_network, span=1e-3, grid=2001,
@@ -335,3 +349,19 @@ def resistance_for_growth(gmc, goc, growth_tau=10e-6, model=nunrc_network,
             return brentq(function, previous, point, xtol=1e-9 * point)
         previous = point
     raise CriterionError(f"growth time constant stays above {growth_tau:.3g} s")
+
+
+def fastest_growth_resistance(gmc, goc, model=nunrc_network, low=1.5, high=20.0,
+                              points=200, **values):
+    """R in ohms, from low to high times the bound, where the growth is fastest.
+
+    Far outside the bound the resistors slow every node down again, so the
+    growth rate has a peak. Raises CriterionError when the criterion sets no
+    bound.
+    """
+    bound = largest_stable_r(gmc, goc, model, **values)
+    if math.isinf(bound):
+        raise CriterionError("no right-half-plane pole at any R")
+    grid = bound * np.geomspace(low, high, points)
+    rates = [max_real_part(r, gmc, goc, model, **values) for r in grid]
+    return float(grid[int(np.argmax(rates))])

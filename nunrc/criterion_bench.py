@@ -276,10 +276,12 @@ def main():
     print(f"hold_ocm_mv = {max(abs(value - mid) for value in held) * 1e3:.4g}")
 
     # outside run
+    # A3's common-mode path caps the growth rate at fast, where no R reaches
+    # the target, so the run then takes the R of the fastest growth.
     try:
         outside = criterion.resistance_for_growth(gmc, goc, GROWTH_TARGET_S, **values)
     except criterion.CriterionError:
-        outside = OUTSIDE_FACTOR * bound
+        outside = criterion.fastest_growth_resistance(gmc, goc, low=OUTSIDE_FACTOR, **values)
     outside = max(outside, OUTSIDE_FACTOR * bound)
     growth = criterion.growth_time_constant(outside, gmc, goc, **values)
     rscale = outside / resistance

@@ -39,7 +39,7 @@ SEARCH_LIMIT     = 20.0      # highest R of the search, in unit resistors
 SCALE_TOLERANCE  = 1e-4      # relative, on R at the boundary
 
 PARAMETERS = ("gain", "rout", "fu", "fp2", "cin", "gmc", "goc",
-              "rin", "ru", "rq", "c1", "cab", "cwx", "cwy", "cwout",
+              "rin", "ru", "rq", "rc", "c1", "cab", "cwx", "cwy", "cwout",
               "adc_r", "adc_c", "vdd")
 
 
@@ -132,6 +132,8 @@ Vrin   rin  mid dc 0 ac 1
 Xrin   rin  mid 0 sky130_fd_pr__res_high_po_0p69 l={{rin_l}}
 Vrq    rq   mid dc 0 ac 1
 Xrq    rq   mid 0 sky130_fd_pr__res_high_po_0p69 l={{rq_l}}
+Vrc    rc   mid dc 0 ac 1
+Xrc    rc   mid 0 sky130_fd_pr__res_high_po_0p69 l={{rc_l}}
 Vc1    c1   mid dc 0 ac 1
 Xc1    c1   0 sky130_fd_pr__cap_mim_m3_1 w={{c1_w}} l={{c1_l}}
 Vca    ca   mid dc 0 ac 1
@@ -149,10 +151,11 @@ ac {BLOCK_SWEEP}
 let iru = i(vru)
 let irin = i(vrin)
 let irq = i(vrq)
+let irc = i(vrc)
 let ic1 = i(vc1)
 let ica = i(vca)
 let iadc = i(vadcp)
-wrdata passives.txt iru irin irq ic1 ica iadc
+wrdata passives.txt iru irin irq irc ic1 ica iadc
 {runs}
 .endc
 .end
@@ -212,7 +215,7 @@ def block_figures(folder):
         raise ModelError(f"Goc = {goc:.4g} A/V is negative")
 
     resistance = {name: positive(name, -1 / at_frequency(passives, f"i{name}", CM_HZ).real)
-                  for name in ("ru", "rin", "rq")}
+                  for name in ("ru", "rin", "rq", "rc")}
     capacitance = {name: positive(name, -at_frequency(passives, f"i{name}", PASSIVE_HZ).imag / omega_p)
                    for name in ("c1", "ca")}
     adc = -1 / at_frequency(passives, "iadc", PASSIVE_HZ)
@@ -237,6 +240,7 @@ def model_parameters(figures, vdd, wires):
         "rin":   figures["rin"],
         "ru":    figures["ru"],
         "rq":    figures["rq"],
+        "rc":    figures["rc"],
         "c1":    figures["c1"],
         "cab":   figures["ca"],
         "adc_r": figures["adc_r"],
@@ -310,7 +314,7 @@ def model_card(parameters, overrides=None):
     values = dict(parameters)
     values.update(overrides or {})
     names = ("gain", "rout", "fu", "fp2", "cin", "gmc", "goc", "vlim",
-             "rin", "ru", "rq", "c1", "cab", "cwx", "cwy", "cwout", "rscale")
+             "rin", "ru", "rq", "rc", "c1", "cab", "cwx", "cwy", "cwout", "rscale")
     fields = [f"{name}={values[name]:.9g}" for name in names if name in values]
     lines = [".model nunrc_va nunrc_filter_model"]
     for start in range(0, len(fields), 4):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from nunrc import response
-from nunrc.criterion import ADC_LOAD, C1, CA, CB, Q_RATIO, RU_NOMINAL
+from nunrc.criterion import ADC_LOAD, C1, CA, CB, PAIR_RATIO, Q_RATIO, RU_NOMINAL
 
 
 @dataclass(frozen=True)
@@ -56,15 +56,17 @@ IDEAL = OpAmp()
 
 
 def transfer(frequency, opamps=(IDEAL, IDEAL, IDEAL), unit_resistance=RU_NOMINAL,
-             c1=C1, ca=CA, cb=CB, q=Q_RATIO, adc_load=ADC_LOAD):
+             c1=C1, ca=CA, cb=CB, q=Q_RATIO, adc_load=ADC_LOAD, pair=PAIR_RATIO):
     """Complex differential gain from the source EMF to the filter output.
 
-    RIN (source resistance included), RF, R1, R3 and R4 equal unit_resistance
-    and RQ is q times it. opamps gives A1, A2 and A3 in order. The sign of
+    RIN (source resistance included), RF, R1, R3 and R4 equal unit_resistance,
+    RQ is q times it and each RC of A3's common-mode path pair times it
+    (pair=None leaves the path out). opamps gives A1, A2 and A3 in order. The sign of
     the result follows the half circuit, which inverts at DC.
     """
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
     r, rq = unit_resistance, q * unit_resistance
+    rc = math.inf if pair is None else pair * unit_resistance
     x1, x2, x3, y1, y2, y3 = range(6)
     result = np.empty(frequency.size, dtype=complex)
 
@@ -88,6 +90,8 @@ def transfer(frequency, opamps=(IDEAL, IDEAL, IDEAL), unit_resistance=RU_NOMINAL
         branch(x2, y3, 1 / r, crossed=True)
         branch(x3, y2, 1 / r)
         branch(x3, y3, s * cb)
+        branch(x3, y3, 1 / rc)
+        branch(x3, y3, 1 / rc, crossed=True)
         for node, opamp in zip((x1, x2, x3), opamps):
             branch(node, None, s * opamp.input_capacitance)
 
@@ -95,7 +99,8 @@ def transfer(frequency, opamps=(IDEAL, IDEAL, IDEAL), unit_resistance=RU_NOMINAL
         loads = {
             y1: [(x1, 1 / r + s * c1, False), (x2, 1 / r, False)],
             y2: [(x2, 1 / rq + s * ca, False), (x3, 1 / r, False)],
-            y3: [(x3, s * cb, False), (x2, 1 / r, True), (None, s * adc_load, False)],
+            y3: [(x3, s * cb, False), (x2, 1 / r, True), (None, s * adc_load, False),
+                 (x3, 1 / rc, False), (x3, 1 / rc, True)],
         }
         for x, out, opamp in zip((x1, x2, x3), (y1, y2, y3), opamps):
             if opamp.output_resistance == 0:

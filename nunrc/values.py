@@ -11,7 +11,7 @@ RES_OHM_PER_UM   = 471.0        # res_high_po 0.69 um wide
 RES_END_OHM      = 520.0        # both contact ends together
 CAP_FARAD_PER_UM2 = 2.0e-15     # cap_mim_m3_1
 
-NAMES = ("ru_l", "rin_l", "rq_l", "c1_w", "c1_l", "cab_w", "cab_l")
+NAMES = ("ru_l", "rin_l", "rq_l", "rc_l", "c1_w", "c1_l", "cab_w", "cab_l")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*(\$.*)?$", re.IGNORECASE)
 
 
@@ -47,12 +47,13 @@ def capacitance(width_um, length_um):
 
 
 def nominal(path=VALUES_PATH):
-    """Nominal RU, RQ / RU, C1, CA and CB of the netlist."""
+    """Nominal RU, RQ / RU, RC / RU, C1, CA and CB of the netlist."""
     values = read_values(path)
     ru = resistance(values["ru_l"])
     return {
         "ru": ru,
         "q": resistance(values["rq_l"]) / ru,
+        "pair": resistance(values["rc_l"]) / ru,
         "c1": capacitance(values["c1_w"], values["c1_l"]),
         "ca": capacitance(values["cab_w"], values["cab_l"]),
         "cb": capacitance(values["cab_w"], values["cab_l"]),

@@ -15,13 +15,43 @@ from nunrc.criterion import (CriterionError, boundary_product, growth_time_const
                              slowest_time_constant, stable_gmc_range)
 
 Q = criterion.Q_RATIO
+PAIR = criterion.PAIR_RATIO
 OUTPUT_CAP = 0.3e-12
 
 
 def closed_form_product():
-    # positive root of (3 + a)(1 + 2a - q a^2) = 2
+    # without A3's common-mode path: positive root of (3 + a)(1 + 2a - q a^2) = 2
     roots = np.roots([-Q, 2 - 3 * Q, 7, 1])
     return max(root.real for root in roots if abs(root.imag) < 1e-12)
+
+
+def dc_determinant(a, pair=PAIR, q=Q):
+    # node equations at DC with Goc = 0, every R = 1 and Gmc R = -a, written
+    # out by hand: x1, x2, x3 then y1, y2, y3
+    p = 2 / pair
+    return np.linalg.det(np.array([
+        [2, 0, 0, -1, 0, 0],
+        [0, 2 + 1 / q, 0, -1, -1 / q, -1],
+        [0, 0, 1 + p, 0, -1, -p],
+        [a - 1, -1, 0, 2, 0, 0],
+        [0, a - 1 / q, -1, 0, 1 / q + 1, 0],
+        [0, -1, a - p, 0, 0, 1 + p],
+    ]))
+
+
+def path_product():
+    # with the path: first sign change of the determinant above
+    grid = np.linspace(0.01, 20, 4000)
+    signs = np.sign([dc_determinant(a) for a in grid])
+    first = np.nonzero(signs != signs[0])[0][0]
+    low, high = grid[first - 1], grid[first]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.sign(dc_determinant(middle)) == signs[0]:
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 # ------------------------------------------------------------------------------
@@ -45,13 +75,21 @@ def test_drawn_values_from_netlist():
 
 def test_boundary_product_at_zero_goc():
     assert closed_form_product() == pytest.approx(1.40, abs=0.005)
-    assert boundary_product() == pytest.approx(closed_form_product(), rel=1e-6)
+    assert boundary_product(pair=None) == pytest.approx(closed_form_product(), rel=1e-6)
 
 
-def test_bound_scales_with_gmc():
-    bound = largest_stable_r(-20e-6, 0.0)
-    assert bound == pytest.approx(closed_form_product() / 20e-6, rel=1e-6)
-    assert largest_stable_r(-40e-6, 0.0) == pytest.approx(bound / 2, rel=1e-6)
+def test_boundary_product_with_path():
+    # RC = 8 RU moves the bound from 1.40 to 3.24
+    assert PAIR == pytest.approx(8.0, rel=0.01)
+    assert path_product() == pytest.approx(3.24, abs=0.01)
+    assert boundary_product() == pytest.approx(path_product(), rel=1e-6)
+
+
+@pytest.mark.parametrize("pair, product", [(None, closed_form_product), (PAIR, path_product)])
+def test_bound_scales_with_gmc(pair, product):
+    bound = largest_stable_r(-20e-6, 0.0, pair=pair)
+    assert bound == pytest.approx(product() / 20e-6, rel=1e-6)
+    assert largest_stable_r(-40e-6, 0.0, pair=pair) == pytest.approx(bound / 2, rel=1e-6)
 
 
 def test_goc_moves_bound_up():
@@ -59,7 +97,7 @@ def test_goc_moves_bound_up():
 
 
 def test_positive_gmc_is_worse():
-    low, high = stable_gmc_range(35e3, 0.0)
+    low, high = stable_gmc_range(35e3, 0.0, pair=None)
     assert low * 35e3 == pytest.approx(-closed_form_product(), rel=1e-5)
     assert 0 < high * 35e3 < 0.2
 
@@ -79,22 +117,31 @@ def test_pole_count():
 
 
 def test_ratio_threshold_closed_form():
-    r = ratio_threshold()
+    r = ratio_threshold(pair=None)
     assert r == pytest.approx(1.93, abs=0.005)
     assert r ** 2 - r / Q - (2 + 1 / Q) == pytest.approx(0, abs=1e-12)
+    assert ratio_threshold() == pytest.approx(2.92, abs=0.005)
 
 
 @pytest.mark.parametrize("goc", [0.5e-6, 2e-6])
 def test_ratio_threshold_in_model(goc):
-    assert math.isinf(largest_stable_r(-1.85 * goc, goc))
-    assert math.isinf(largest_stable_r(-1.90 * goc, goc))
-    assert math.isfinite(largest_stable_r(-2.0 * goc, goc))
+    assert math.isinf(largest_stable_r(-1.85 * goc, goc, pair=None))
+    assert math.isinf(largest_stable_r(-1.90 * goc, goc, pair=None))
+    assert math.isfinite(largest_stable_r(-2.0 * goc, goc, pair=None))
+    assert math.isinf(largest_stable_r(-2.85 * goc, goc))
     assert math.isfinite(largest_stable_r(-3.0 * goc, goc))
+
+
+def test_fast_corner_with_high_goc_has_no_bound():
+    # at Gmc -6.6 uA/V a Goc of 2.3 uA/V leaves no R outside the bound
+    assert math.isinf(largest_stable_r(-6.6e-6, 2.3e-6))
+    with pytest.raises(CriterionError, match="no right-half-plane"):
+        resistance_for_growth(-6.6e-6, 2.3e-6)
 
 
 def test_unstable_at_start():
     with pytest.raises(CriterionError, match="already unstable"):
-        largest_stable_r(-20e-6, 0.0, r_min=100e3)
+        largest_stable_r(-20e-6, 0.0, r_min=200e3)
 
 
 # ------------------------------------------------------------------------------
@@ -143,9 +190,9 @@ def test_growth_time_constant_matches_transient():
 
 def test_slowest_time_constant_near_plan():
     # |Gmc| R = 0.7 keeps the slowest common-mode time constant near 1.5 us
-    tau = slowest_time_constant(35e3, -0.7 / 35e3, 1e-6, output_capacitance=OUTPUT_CAP)
+    tau = slowest_time_constant(35e3, -0.7 / 35e3, 1e-6, output_capacitance=OUTPUT_CAP, pair=None)
     assert 1.2e-6 < tau < 2.0e-6
-    g, c = nunrc_network(35e3, -0.7 / 35e3, 1e-6, output_capacitance=OUTPUT_CAP)
+    g, c = nunrc_network(35e3, -0.7 / 35e3, 1e-6, output_capacitance=OUTPUT_CAP, pair=None)
     state = expm(-np.linalg.solve(c, g) * 20e-6) @ np.ones(6)
     later = expm(-np.linalg.solve(c, g) * 30e-6) @ np.ones(6)
     assert 10e-6 / np.log(np.linalg.norm(state) / np.linalg.norm(later)) == pytest.approx(tau, rel=0.01)
@@ -171,14 +218,38 @@ def test_time_constants_refuse_wrong_side():
 
 def test_resistance_for_growth():
     gmc, goc = -20e-6, 1e-6
-    resistance = resistance_for_growth(gmc, goc, 10e-6)
-    assert resistance > largest_stable_r(gmc, goc)
-    assert growth_time_constant(resistance, gmc, goc) == pytest.approx(10e-6, rel=1e-6)
-    assert outside_run_time(resistance, gmc, goc) == pytest.approx(80e-6, rel=1e-6)
+    resistance = resistance_for_growth(gmc, goc, 10e-6, pair=None)
+    assert resistance > largest_stable_r(gmc, goc, pair=None)
+    assert growth_time_constant(resistance, gmc, goc, pair=None) == pytest.approx(10e-6, rel=1e-6)
+    assert outside_run_time(resistance, gmc, goc, pair=None) == pytest.approx(80e-6, rel=1e-6)
+    with pytest.raises(CriterionError, match="stays above"):
+        resistance_for_growth(gmc, goc, 10e-6)
     with pytest.raises(CriterionError, match="no right-half-plane"):
         resistance_for_growth(-1.5e-6, 1e-6)
 
 
+def test_path_shortens_slowest_time_constant():
+    # at slow with Gmc -17.5 uA/V the path cuts it from about 1.6 to 0.6 us
+    without = slowest_time_constant(38.5e3, -17.5e-6, 1e-6, pair=None)
+    with_path = slowest_time_constant(38.5e3, -17.5e-6, 1e-6)
+    assert 1.4e-6 < without < 1.8e-6
+    assert 0.5e-6 < with_path < 0.7e-6
+
+
 def test_margin():
-    assert criterion.margin(35e3, -20e-6, 0.0) == pytest.approx(closed_form_product() / 0.7, rel=1e-6)
+    assert criterion.margin(35e3, -20e-6, 0.0) == pytest.approx(path_product() / 0.7, rel=1e-6)
+    assert criterion.margin(35e3, -20e-6, 0.0, pair=None) == pytest.approx(closed_form_product() / 0.7, rel=1e-6)
     assert math.isinf(criterion.margin(35e3, -1e-6, 1e-6))
+
+
+def test_fastest_growth_resistance():
+    # at fast the path keeps the growth slower than 10 us at every R
+    gmc, goc = -6.57e-6, 0.4e-6
+    bound = largest_stable_r(gmc, goc, output_capacitance=OUTPUT_CAP)
+    best = criterion.fastest_growth_resistance(gmc, goc, output_capacitance=OUTPUT_CAP)
+    assert 1.5 * bound <= best <= 20 * bound
+    tau = growth_time_constant(best, gmc, goc, output_capacitance=OUTPUT_CAP)
+    for factor in (1.5, 1.2 * best / bound, 19.0):
+        assert growth_time_constant(factor * bound, gmc, goc, output_capacitance=OUTPUT_CAP) >= 0.99 * tau
+    with pytest.raises(CriterionError, match="no right-half-plane"):
+        criterion.fastest_growth_resistance(-1e-6, 1e-6)

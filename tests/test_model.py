@@ -19,6 +19,7 @@ FAST = CASES / "model_parameters_fast.json"
 GM, GOUT, COUT, CIN, FP2 = 2.86e-3, 2.75e-6, 112e-15, 1.72e-12, 160e6
 GMC, GOC = -9.1e-6, 0.35e-6
 RU, RIN, RQ, C1, CA = 35.0e3, 34.0e3, 59.7e3, 7.27e-12, 4.26e-12
+RC = 280.0e3
 ADC_R, ADC_C = 640.0, 2.08e-12
 
 
@@ -40,6 +41,7 @@ def block_sweeps(folder, gout=GOUT, skip=None):
     runs = {
         "passives": {
             "iru": -1 / RU + zero, "irin": -1 / RIN + zero, "irq": -1 / RQ + zero,
+            "irc": -1 / RC + zero,
             "ic1": -s * C1, "ica": -s * CA, "iadc": -1 / (ADC_R + 1 / (s * ADC_C))},
         "dm_input": {"iout": GM / (1 + s / (2 * np.pi * FP2)), "iout_cm": zero, "iin": -s * CIN},
         "dm_output": {"iout": -(gout + s * COUT), "iout_cm": zero, "iin": zero},
@@ -63,7 +65,7 @@ def test_block_figures_known_op_amp(tmp_path):
     assert figures["cin"] == pytest.approx(CIN, rel=1e-9)
     assert figures["gmc"] == pytest.approx(GMC, rel=1e-9)
     assert figures["goc"] == pytest.approx(GOC, rel=1e-9)
-    for name, value in (("ru", RU), ("rin", RIN), ("rq", RQ), ("c1", C1), ("ca", CA),
+    for name, value in (("ru", RU), ("rin", RIN), ("rq", RQ), ("rc", RC), ("c1", C1), ("ca", CA),
                         ("adc_r", ADC_R), ("adc_c", ADC_C)):
         assert figures[name] == pytest.approx(value, rel=1e-6), name
 
@@ -262,7 +264,8 @@ def test_compiled_model_matches_nodal_model(tmp_path):
     expected = nodal.gain_db(data["frequency"], opamps=(opamp,) * 3,
                              unit_resistance=parameters["ru"], c1=parameters["c1"],
                              ca=parameters["cab"], cb=parameters["cab"],
-                             q=parameters["rq"] / parameters["ru"], adc_load=parameters["adc_c"])
+                             q=parameters["rq"] / parameters["ru"], adc_load=parameters["adc_c"],
+                             pair=parameters["rc"] / parameters["ru"])
     assert np.max(np.abs(data["gdb"] - expected)) < 1e-3
 
 
@@ -271,7 +274,11 @@ def test_compiled_model_bound_matches_criterion(tmp_path):
     bound = model.largest_stable_r(tmp_path, parameters)
     reference = criterion.largest_stable_r(parameters["gmc"], parameters["goc"],
                                            c1=parameters["c1"], ca=parameters["cab"],
-                                           cb=parameters["cab"])
-    assert bound == pytest.approx(reference, rel=2e-3)
+                                           cb=parameters["cab"],
+                                           q=parameters["rq"] / parameters["ru"],
+                                           pair=parameters["rc"] / parameters["ru"])
+    # The criterion takes RIN and the source as exactly RU, while the model
+    # has them 0.24 % apart, which moves the bound by 0.2 % with A3's path.
+    assert bound == pytest.approx(reference, rel=5e-3)
     doubled = model.largest_stable_r(tmp_path, parameters, gmc=2 * parameters["gmc"])
     assert doubled < 0.6 * bound

@@ -41,7 +41,23 @@ def test_finite_gain_at_dc():
     first = 1 / (1 + 2 / gain)
     loop = gain * Q_RATIO / (1 + (1 + 2 * rq / RU_NOMINAL) / gain)
     expected = -first * loop / (1 + loop)
-    assert transfer(1e-3, opamps=(OpAmp(gain=gain),) * 3)[0].real == pytest.approx(expected, rel=1e-6)
+    assert transfer(1e-3, opamps=(OpAmp(gain=gain),) * 3, pair=None)[0].real == pytest.approx(expected, rel=1e-6)
+
+
+def test_common_mode_path_cancels_differentially():
+    # ideal op-amps hold x3 at zero, so the path carries no differential signal
+    frequency = np.geomspace(1e3, 10e6, 50)
+    with_path = transfer(frequency)
+    without = transfer(frequency, pair=None)
+    assert np.allclose(with_path, without, rtol=1e-9, atol=0)
+
+
+def test_common_mode_path_loads_a3():
+    # with a real output resistance the path loads A3 and lowers the edge a little
+    opamps = (OpAmp.transconductor(3e-3, 300e3, unity_hz=300e6),) * 3
+    with_path = estimate(opamps=opamps).edge_hz
+    without = estimate(opamps=opamps, pair=None).edge_hz
+    assert 0.97 * without < with_path < 0.999 * without
 
 
 def test_single_pole_stage_one():
