@@ -20,8 +20,12 @@ OUTPUT_CM       = ("ocm1", "ocm2", "ocm3")
 
 # Slowest common-mode time constant (s) of the nominal cm_hold run and the
 # criterion margin at each corner, which turn a sample's decay rate into a
-# margin estimate. Both come from the CI run named in doc/notes_nunrc_ota.rst.
+# margin estimate. Both come from signoff sim runs of commit a78336f with
+# the drawn core extracted (doc/notes_nunrc_ota.rst), and the row
+# cm_decay_reference fails when the nominal run drifts from them.
 CM_DECAY_REFERENCE = {
+    "tt":   (0.4646e-6, 11.44),
+    "slow": (0.7296e-6, 5.162),
 }
 WAKE_DIFF_TOL   = 0.01             # relative to the final differential output
 WAKE_CM_TOL     = 20e-3            # V
@@ -88,6 +92,7 @@ def post_cm_hold(path, corner=None):
 
     # the output that shows the slow mode most sets the margin
     slowest, _ = max(rates.values(), key=lambda found: abs(found[1]))
+    figures["tau_us"] = 1e6 / slowest
     figures["ocm_error_mv"] = max(abs(figures[f"{name}_mv"]) for name in OUTPUT_CM)
     reference = CM_DECAY_REFERENCE.get(corner)
     if reference is not None:
