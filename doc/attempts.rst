@@ -217,3 +217,44 @@ An edge-triggered flip-flop in synthesisable RTL cannot respond to a level
 that is already present at time zero. A simulation-only block that presets
 the flip-flops would make the RTL pass by stating what the bench checks,
 so none was added. The strict case stays a listed miss on the RTL.
+
+10. Output common mode from power-up
+====================================
+
+The rows are cm_mismatch_a1 to a3 (mean less and plus three sigma of each
+op-amp's output common mode over 32 fixed-seed samples at tt and slow,
+within 100 mV), the locked cm_hold_mismatch (worst of 16 samples within
+100 mV) and cm_stability_margin_mismatch (each sample's margin at least
+1.5). From this section on, cm_hold starts in power-down and runs until
+settled (``doc/failure_dc_solution.rst``), with the op-amps and the bias
+block extracted. The starting figures, from that bench on the design of
+section 8, were -132.7 mV for A3 at slow (sigma 39.0 mV) and, over a first
+8-sample run at slow, a sample whose common mode decayed with 17.6 us, a
+margin estimate of about 1.07. The sensitivity table of
+``doc/notes_nunrc_ota.rst`` showed that A3's own devices set most of its
+spread at slow, through the positive common-mode loop of A2 and A3, while
+the replica's folding sources set most of the spread at tt.
+
+#. A3's common-mode path, four RC of 8 RU from A3's outputs to both its
+   inputs, after its review (``doc/design_review.rst``, section 7), with
+   C1, CA and CB 1 % smaller to centre the edge. ``signoff sim`` of
+   cm_hold, 32 samples, commit 9ffd25d with the old capacitors: A1, A2
+   and A3 at -57.5, -68.9 and -73.5 mV at slow (sigma 18.0, 21.5 and
+   23.1 mV) and at 70.9, 96.0 and 95.0 mV at tt (sigma 22.9, 31.4 and
+   31.1 mV). The worst of the first 16 samples was 59.4 mV at slow and
+   91.7 mV at tt. The slowest sample decayed with 1.04 us at slow, a
+   margin estimate of 2.36. Kept.
+#. A replica of four op-amp halves on two tails and RU/2, so that the
+   replica's folding-source share falls by the square root of two
+   (``signoff sim --schematic``, 32 samples at tt, on top of attempt 1):
+   A2's sigma went from 24.4 to 22.7 mV against the same bench with two
+   halves, while its mean moved from -0.8 to -14.5 mV, so A2's three-sigma
+   figure went from -74.1 to -82.8 mV. A change of device count redraws
+   every sample, so the sigma change is within the draw's own scatter. It
+   would add 0.36 mA and a fifth more gate area on VBN, against the
+   1.5 us start-up rows. Not kept.
+
+Every row of this section is met with attempt 1. The locked row keeps
+8.3 mV at tt, short of the 20 mV (20 %) that was aimed at, because the
+replica's folding sources, which attempt 2 addressed, set the spread
+there.

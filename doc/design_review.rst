@@ -13,9 +13,11 @@ which were fixed in the plan before any circuit was drawn. The second
 review produced cases S1 to S4, which were checked against the first-cut
 transistor circuit. The first whole transistor filter was then reviewed
 (findings L1 to L6), and so was the plan for the corners and the drawn
-core (findings P1 to P5). No review has been held for a change of
-architecture, because none has been made (the input common-mode lift of
-the plan is not built).
+core (findings P1 to P5). The design that met the whole specification was
+reviewed again (findings B1 to B4, M1, M2 and M6), and the one change of
+architecture so far, a common-mode path for A3, was reviewed before it was
+built (findings H1 to H4). The input common-mode lift of the plan is not
+built.
 
 The status column says what the project's own runs show today. A run
 named there is a bench of ``signoff/nunrc.toml`` (``signoff sim`` or
@@ -272,3 +274,130 @@ simulation.
      - The bench lists both cells and fails when signoff does not hand one
        over.
      - ``tests/test_criterion_bench.py``.
+
+6. Review of the specification-complete design
+==============================================
+
+This review read the landed design benches first and reran the CI mismatch
+draw from a power-down release. It also worked the plan for common mode
+under mismatch and for the corner cube through single-device runs and a
+numpy filter model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - B1
+     - cm_hold started on ngspice's DC solution. For slow sample 12 the
+       transient's initial solution put A3 at 0.712 V against 0.849 V from
+       ``op`` and from a power-down release.
+     - blocker
+     - cm_hold starts in power-down, releases PD and INT_SHORT and runs
+       until every output common mode has moved less than 0.1 mV over
+       2 us. Benches that start from ``op`` print each output common mode
+       and the replica's ROUT against TAP.
+     - cm_hold rows at tt and slow; ``tests/test_post.py`` (settle test,
+       missing and garbled prints); ``doc/failure_dc_solution.rst``.
+   * - B2
+     - The edge keeps about 1 % at two cube corners that CI never ran.
+     - major
+     - ``signoff/nunrc_crossings.toml`` runs ac, the three op-amp loops
+       (A3 in both ADC states) and the bias loop at the 16 corners of the
+       cube in CI.
+     - cube rows in every CI run.
+   * - B3
+     - An edge taken from the passband peak would be 1.2 to 1.6 % lower.
+     - minor
+     - The edge stays 0.5 dB below the 10 kHz gain, the datasheet says so,
+       and the ac bench prints edge_peak_mhz beside it.
+     - ac bench; ``tests/test_response.py``.
+   * - B4
+     - A2's loop had no bench, and A3's was run only with the ADC's
+       sampling switch closed.
+     - major
+     - ``benches/opamp_loop_a2.sp`` and the adc parameter of
+       ``benches/opamp_loop_a3.sp``, with 55 degree rows.
+     - opamp_a2_phase_margin and opamp_a3_phase_margin_hold at every
+       corner and in the cube.
+   * - M1
+     - At slow, 0.1 V less input common mode raises ``|Gmc| R`` from 0.43
+       to 2.2, and the slowest samples decayed with about 2.9 us.
+     - blocker
+     - Each sample's margin is estimated from its common-mode decay, and
+       A3's common-mode path (section 7) raises the nominal margin at slow
+       from 2.18 to 5.16.
+     - cm_stability_margin_mismatch at tt and slow.
+   * - M2
+     - A loop gain of 1.05 moves 0.07 mV in 2 us and passes a settle test
+       of 1 mV over 2 us.
+     - major
+     - The settle test only ends the run; the margin row judges stability.
+     - cm_stability_margin_mismatch; ``tests/test_decay.py``.
+   * - M6
+     - cm_hold releases INT_SHORT from a bench source, not the sequencer.
+     - minor
+     - None needed. The source drives INT_SHORT through the same edge cells
+       as the wake bench, 1.9 us after PD, and the wake bench co-simulates
+       the sequencer at every corner.
+     - wake rows at every corner.
+
+7. Review of the common-mode path for A3
+========================================
+
+A3 had no local common-mode path, so the loop through A2 and A3, with two
+negative Gmc, was a positive common-mode loop that amplified A3's current
+imbalance and set the slowest common-mode mode. The change places four
+res_high_po resistors RC of 8 RU, one from each A3 output to each of its
+two inputs. Their currents cancel at each virtual ground in differential
+mode and hold A3's output common mode through its own Gmc. One fresh review
+was given only the specification and the changed plan. It worked the
+change with its own numpy nodal models and two single-device runs, with no
+filter simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - H1
+     - With RC = 8 RU the criterion sets no bound once ``|Gmc|/Goc`` falls
+       below 2.92, so at fast with Goc above 2.26 uA/V no R drives the
+       common mode to a rail, and at 2 uA/V the outside run lasts about
+       20 ms.
+     - blocker
+     - Goc was measured before the change: 0.35 to 0.40 uA/V, so
+       ``|Gmc|/Goc`` is 16.6 to 48.9 against 2.92. The criterion code has
+       the path's threshold, the bench takes the R of fastest growth where
+       no R reaches 10 us, and a missing bound fails the bench.
+     - criterion bench at every corner (margin 18.6 and outside run of
+       251 us at fast); gmc_over_goc row; ``tests/test_criterion.py``.
+   * - H2
+     - At tt the replica's share, which the path does not reduce, keeps A2
+       and A3 near 27 to 29 mV of sigma.
+     - major
+     - A four-half replica was tried and not kept (attempt log, section
+       10). The tt rows are met at 96.0 and 95.0 mV.
+     - cm_mismatch_a2 and cm_mismatch_a3 at tt.
+   * - H3
+     - The path loads A3 and moves the edge by about -1.3 %, so the ff,
+       125 C, high-passive corner would fall to 0.698 MHz.
+     - minor
+     - C1, CA and CB were made 1 % smaller, which centres the edge over
+       the cube (0.704 to 1.345 MHz before the final run).
+     - cube_passband_edge at the 16 corners.
+   * - H4
+     - With the path the slowest mode is no longer a single loop, so the
+       margin estimated from a decay time reads up to 19 % low.
+     - minor
+     - Not fixed. The estimate errs low, so a sample it passes is stable,
+       and the worst sample still has 2.36 at slow.
+     - cm_stability_margin_mismatch.
