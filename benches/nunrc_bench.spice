@@ -27,6 +27,17 @@ XCP  SAMPP VSS sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
 XCN  SAMPN VSS sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
 .ends bench_adc_load
 
+* The same network with the switch gates as ports, so a bench can open the
+* switch as the ADC does while it converts.
+.subckt bench_adc_load_gated OUTP OUTN GATEN GATEP VDD VSS
+XMNP OUTP GATEN SAMPP VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sampling switch
+XMPP OUTP GATEP SAMPP VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ twice the NMOS
+XMNN OUTN GATEN SAMPN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sampling switch
+XMPN OUTN GATEP SAMPN VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ twice the NMOS
+XCP  SAMPP VSS sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
+XCN  SAMPN VSS sky130_fd_pr__cap_mim_m3_1 W=31.62 L=31.62
+.ends bench_adc_load_gated
+
 * ------------------------------------------------------------------------------
 * Bias current source
 * ------------------------------------------------------------------------------

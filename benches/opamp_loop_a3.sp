@@ -1,10 +1,13 @@
 opamp loop a3 bench
 * ------------------------------------------------------------------------------
-* opamp_loop_a3.sp  A3 op-amp loop gain with the ADC load
+* opamp_loop_a3.sp  A3 op-amp loop gain, ADC switch closed or open
 * ------------------------------------------------------------------------------
 .option num_threads=1
 .include circuits/nunrc_values.spice
 .include benches/nunrc_bench.spice
+
+* ADC sampling switch, 1 closed (sampling), 0 open (converting)
+.param adc = 1
 
 * Supplies and control
 Vdd   vdda 0 {vdd}
@@ -12,6 +15,8 @@ Vbs   vbench 0 {vdd}
 Vpd   pd 0 0
 Vvg   vground 0 {vdd/2}
 Ven   en 0 {vdd}
+Vgn   adc_gn 0 {adc*vdd}
+Vgp   adc_gp 0 {(1 - adc)*vdd}
 
 * Bench IBIAS mirror
 Xibias ibias vbench 0 bench_ibias
@@ -41,7 +46,7 @@ XS3N  xp fn en vdda 0 nunrc_switch
 * R4 to A2's virtual grounds, the ADC load and wiring
 XR4P  fp vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
 XR4N  fn vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
-Xadc  fn fp vdda 0 bench_adc_load
+Xadc  fn fp adc_gn adc_gp vdda 0 bench_adc_load_gated
 Cwop  fp 0 60f $ wire estimate, macro output
 Cwon  fn 0 60f $ wire estimate, macro output
 Cwxp  xp 0 20f $ wire estimate, A3 virtual ground
