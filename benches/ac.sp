@@ -27,6 +27,27 @@ Xadc   outp outn vdda 0 bench_adc_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+
+* operating-point states
+* The ac analysis solves its own operating point again by the same method
+* as op.
+op
+let supply = v(vdda)
+let ocm1 = (v(xdut.y1p) + v(xdut.y1n))/2
+let ocm2 = (v(xdut.y2p) + v(xdut.y2n))/2
+let ocm3 = (v(outp) + v(outn))/2
+let rout = v(xdut.xbias.rout)
+let tap = v(xdut.xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply ocm1 ocm2 ocm3 rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply ocm1 ocm2 ocm3 rout tap
+setplot $stateplot
+
 ac dec 100 10k 10Meg
 let gdb = db((v(outp) - v(outn))/(v(srcp) - v(srcn)))
 wrdata ac.txt gdb

@@ -46,9 +46,28 @@ Vinj  xbias.trimg xbias.eaout dc 0 ac 1
 Iinj  0 xbias.eaout dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let offset = 1000*(v(xbias.rout) - v(xbias.tap))
 echo "replica_offset_mv = $&offset"
+
+* operating-point states
+let supply = v(vdda)
+let ocm1 = (v(y1p) + v(y1n))/2
+let ocm2 = (v(y2p) + v(y2n))/2
+let ocm3 = (v(y3p) + v(y3n))/2
+let rout = v(xbias.rout)
+let tap = v(xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply ocm1 ocm2 ocm3 rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply ocm1 ocm2 ocm3 rout tap
+setplot $stateplot
 
 * voltage injection
 ac dec 20 1k 1G

@@ -4,7 +4,7 @@
 import math
 import sys
 
-from nunrc import criterion, model
+from nunrc import criterion, model, op_state
 from nunrc.criterion_bench import environment, run_ngspice
 
 OUTPUT_CAP = 0.3e-12   # per op-amp, as the criterion bench estimates it
@@ -19,12 +19,14 @@ def main():
     # block figures at the corner
     run_ngspice(folder, "block", model.block_deck(env))
     figures = model.block_figures(folder)
+    states = op_state.read(folder / op_state.FILE_NAME, opamps=())
     parameters = model.model_parameters(figures, env["vdd"], model.wire_capacitances())
     model.write_parameters(folder / "model_parameters.json", parameters)
 
     # transistor filter and model
     run_ngspice(folder, "transistor_ac", model.filter_deck(env))
     transistors = model.ac_response(folder / "transistor_ac.txt")
+    filter_states = op_state.read(folder / model.FILTER_STATE_FILE)
     response = model.model_response(folder, parameters)
 
     # largest stable R, model against criterion code
@@ -56,6 +58,8 @@ def main():
         f"criterion_rmax_kohm = {reference / 1e3:.4g}",
         f"rmax_error_pct = {100 * abs(bound / reference - 1):.3g}",
     ]
+    lines += [f"{name} = {value:.4g}" for name, value in states.items()]
+    lines += [f"filter_{name} = {value:.4g}" for name, value in filter_states.items()]
     print("\n".join(lines))
     return 0
 

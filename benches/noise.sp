@@ -67,7 +67,27 @@ Xru     rru  0 0 sky130_fd_pr__res_high_po_0p69 l={ru_l}
 Xrq     rrq  0 0 sky130_fd_pr__res_high_po_0p69 l={rq_l}
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
+
+* operating-point states
+let supply = v(vdda)
+let ocm1 = (v(xdut.y1p) + v(xdut.y1n))/2
+let ocm2 = (v(xdut.y2p) + v(xdut.y2n))/2
+let ocm3 = (v(outp) + v(outn))/2
+let rout = v(xdut.xbias.rout)
+let tap = v(xdut.xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply ocm1 ocm2 ocm3 rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply ocm1 ocm2 ocm3 rout tap
+setplot $stateplot
+
 let rin = -0.1/i(vrin)
 let ru  = -0.1/i(vru)
 let rq  = -0.1/i(vrq)

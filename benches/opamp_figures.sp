@@ -24,6 +24,25 @@ Vop   outp 0 dc {vdd/2} ac 0
 Von   outn 0 dc {vdd/2} ac 0 180
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* operating-point states
+* The bench holds the outputs, so only the replica is a state.
+op
+let supply = v(vdda)
+let rout = v(xbias.rout)
+let tap = v(xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply rout tap
+setplot $stateplot
+
 * input drive, outputs held
 ac lin 1 10k 10k
 let gm = real(i(vop))

@@ -53,9 +53,26 @@ Cwxp  xp 0 20f $ wire estimate, A3 virtual ground
 Cwxn  xn 0 20f $ wire estimate, A3 virtual ground
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let out_cm = (v(op) + v(on))/2
 echo "out_cm_v = $&out_cm"
+
+* operating-point states
+let supply = v(vdda)
+let ocm3 = (v(op) + v(on))/2
+let rout = v(xbias.rout)
+let tap = v(xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply ocm3 rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply ocm3 rout tap
+setplot $stateplot
 
 * voltage injection
 ac dec 20 1k 10G

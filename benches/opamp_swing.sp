@@ -30,6 +30,25 @@ Von   outn ocm 0
 .dc Vocm {vdd/2} {vdd - 0.05} 5m
 
 .control
+set wr_singlescale
+set wr_vecnames
+
+* operating-point states
+* The bench holds the outputs, so only the replica is a state.
+op
+let supply = v(vdda)
+let rout = v(xbias.rout)
+let tap = v(xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply rout tap
+setplot $stateplot
+
 * transconductance, outputs held
 alter vinp dc = 1m
 alter vinn dc = -1m

@@ -29,9 +29,29 @@ set wr_vecnames
 option numdgt=9
 * the filter settles for 15 us, the last five periods are analysed
 save v(outp) v(outn) v(srcp) v(srcn)
+save v(vdda) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.xbias.rout) v(xdut.xbias.tap)
 tran 5n 40u 0 5n
 let voutd = v(outp) - v(outn)
 let vind = v(srcp) - v(srcn)
 wrdata thd.txt voutd vind
+
+* operating-point states
+* The transient starts from its own initial solution, not from op, so the
+* states are its first point.
+let supply = v(vdda)[0]
+let ocm1 = (v(xdut.y1p)[0] + v(xdut.y1n)[0])/2
+let ocm2 = (v(xdut.y2p)[0] + v(xdut.y2n)[0])/2
+let ocm3 = (v(outp)[0] + v(outn)[0])/2
+let rout = v(xdut.xbias.rout)[0]
+let tap = v(xdut.xbias.tap)[0]
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply ocm1 ocm2 ocm3 rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply ocm1 ocm2 ocm3 rout tap
+setplot $stateplot
 .endc
 .end

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from nunrc import criterion
+from nunrc import criterion, op_state
 from nunrc.settling import window_mean
 from nunrc.waveform import read_wrdata
 
@@ -132,6 +132,7 @@ option numdgt=9
 op
 let ru = -1/i(vru)
 echo "ru_ohm = $&ru"
+{op_state.control_lines({})}
 dc vicm {mid - STEP_V} {mid + STEP_V} {STEP_V / 2}
 let iout = (i(voutp) + i(voutn))/2
 wrdata gmc.txt iout
@@ -247,6 +248,7 @@ def main():
     resistance = echoed(log, "ru_ohm")
     c1 = echoed(log, "c1_farad")
     ca = echoed(log, "ca_farad")
+    states = op_state.read(folder / op_state.FILE_NAME, opamps=())
     gmc = slope(folder / "gmc.txt", "iout")
     goc = -slope(folder / "goc.txt", "iout")
     values = dict(c1=c1, ca=ca, cb=ca, output_capacitance=OUTPUT_CAP)
@@ -254,6 +256,8 @@ def main():
     print(f"gmc_uav = {gmc * 1e6:.4g}")
     print(f"goc_uav = {goc * 1e6:.4g}")
     print(f"ru_kohm = {resistance / 1e3:.4g}")
+    for name, value in states.items():
+        print(f"{name} = {value:.4g}")
     print(f"gmc_r = {abs(gmc) * resistance:.4g}")
     if goc > 0:
         print(f"gmc_goc_ratio = {abs(gmc) / goc:.4g}")

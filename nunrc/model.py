@@ -9,7 +9,7 @@ import re
 import numpy as np
 from scipy.optimize import brentq
 
-from nunrc import response
+from nunrc import op_state, response
 from nunrc.criterion_bench import BenchError, preamble, run_ngspice
 from nunrc.waveform import read_wrdata
 
@@ -145,6 +145,8 @@ Xadc   adcp mid vdda 0 bench_adc_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+op
+{op_state.control_lines({})}
 ac {BLOCK_SWEEP}
 let iru = i(vru)
 let irin = i(vrin)
@@ -274,6 +276,12 @@ def read_parameters(path):
 # ------------------------------------------------------------------------------
 # Transistor filter
 # ------------------------------------------------------------------------------
+FILTER_OUTPUTS = {1: ("xdut.y1p", "xdut.y1n"),
+                  2: ("xdut.y2p", "xdut.y2n"),
+                  3: ("outp", "outn")}
+FILTER_STATE_FILE = "filter_op_state.txt"
+
+
 def filter_deck(env):
     vdd = env["vdd"]
     root = pathlib.Path.cwd()
@@ -295,6 +303,8 @@ Xadc   outp outn vdda 0 bench_adc_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+op
+{op_state.control_lines(FILTER_OUTPUTS, "xdut.xbias", FILTER_STATE_FILE)}
 ac {AC_SWEEP}
 let gdb = db((v(outp) - v(outn))/(v(srcp) - v(srcn)))
 wrdata transistor_ac.txt gdb

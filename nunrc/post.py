@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from nunrc import distortion, response, settling
+from nunrc import distortion, op_state, response, settling
 from nunrc.waveform import read_wrdata
 
 STOPBAND_HZ     = 4e6
@@ -29,12 +30,15 @@ class PostError(RuntimeError):
 # ------------------------------------------------------------------------------
 def post_ac(path):
     data = read_wrdata(path, ("frequency", "gdb"), min_rows=3)
-    result = response.measure(data["frequency"], data["gdb"], stopband_hz=STOPBAND_HZ)
+    frequency, gain = data["frequency"], data["gdb"]
+    result = response.measure(frequency, gain, stopband_hz=STOPBAND_HZ)
     return {
         "edge_mhz":      result.edge_hz / 1e6,
         "ripple_db":     result.ripple_db,
         "atten_4mhz_db": result.atten_4mhz_db,
         "dc_gain_db":    result.dc_gain_db,
+        "edge_peak_mhz": response.peak_edge(frequency, gain) / 1e6,
+        **op_state.read(path.with_name(op_state.FILE_NAME)),
     }
 
 
@@ -44,6 +48,7 @@ def post_thd(path):
     return {
         "thd_db":  distortion.thd_db(time, data["voutd"], THD_TONE_HZ),
         "gain_db": distortion.gain_db(time, data["voutd"], data["vind"], THD_TONE_HZ),
+        **op_state.read(path.with_name(op_state.FILE_NAME)),
     }
 
 
@@ -79,11 +84,18 @@ def post_wake(path):
     }
 
 
+# op_state is a whole filter, op_state_aN one op-amp with the bias block, and
+# op_state_bias the bias block with op-amps whose outputs the bench holds.
 BENCHES = {
-    "ac":      post_ac,
-    "thd":     post_thd,
-    "cm_hold": post_cm_hold,
-    "wake":    post_wake,
+    "ac":            post_ac,
+    "thd":           post_thd,
+    "cm_hold":       post_cm_hold,
+    "wake":          post_wake,
+    "op_state":      partial(op_state.read, opamps=op_state.FILTER),
+    "op_state_a1":   partial(op_state.read, opamps=(1,)),
+    "op_state_a2":   partial(op_state.read, opamps=(2,)),
+    "op_state_a3":   partial(op_state.read, opamps=(3,)),
+    "op_state_bias": partial(op_state.read, opamps=()),
 }
 
 
@@ -93,7 +105,8 @@ BENCHES = {
 def figures(bench, run_dir):
     if bench not in BENCHES:
         raise PostError(f"unknown bench {bench!r} (known: {', '.join(BENCHES)})")
-    values = BENCHES[bench](Path(run_dir) / f"{bench}.txt")
+    stem = "op_state" if bench.startswith("op_state") else bench
+    values = BENCHES[bench](Path(run_dir) / f"{stem}.txt")
     for name, value in values.items():
         if not np.isfinite(value):
             raise PostError(f"{bench}.{name} is not finite")

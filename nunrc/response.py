@@ -30,10 +30,14 @@ def check_sweep(frequency, gain_db):
     return frequency, gain_db
 
 
-def passband_edge(frequency, gain_db, drop_db=EDGE_DROP_DB):
-    """Last downward crossing of the DC gain less drop_db, interpolated in log frequency."""
+def passband_edge(frequency, gain_db, drop_db=EDGE_DROP_DB, reference_db=None):
+    """Last downward crossing of the DC gain less drop_db, interpolated in log frequency.
+
+    reference_db replaces the DC gain as the level that drop_db is taken from.
+    """
     frequency, gain_db = check_sweep(frequency, gain_db)
-    level = gain_db[0] - drop_db
+    reference = gain_db[0] if reference_db is None else reference_db
+    level = reference - drop_db
 
     # the last crossing wins, so an in-band dip below the level is passed over
     falling = np.nonzero((gain_db[:-1] >= level) & (gain_db[1:] < level))[0]
@@ -44,6 +48,14 @@ def passband_edge(frequency, gain_db, drop_db=EDGE_DROP_DB):
     logs = np.log10(frequency[i:i + 2])
     fraction = (gain_db[i] - level) / (gain_db[i] - gain_db[i + 1])
     return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
+
+
+def peak_edge(frequency, gain_db, drop_db=EDGE_DROP_DB):
+    """Passband edge taken drop_db below the highest gain up to the DC-referred edge."""
+    frequency, gain_db = check_sweep(frequency, gain_db)
+    edge = passband_edge(frequency, gain_db, drop_db)
+    peak = gain_db[frequency <= edge].max()
+    return passband_edge(frequency, gain_db, drop_db, reference_db=peak)
 
 
 def gain_at(frequency, gain_db, target_hz):

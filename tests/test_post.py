@@ -55,6 +55,15 @@ def cm_columns(offsets):
     return columns
 
 
+def write_state(folder, offsets=(0.004, -0.007, 0.011)):
+    columns = {"point": [0.0], "supply": [1.8]}
+    for number, offset in enumerate(offsets, start=1):
+        columns[f"ocm{number}"] = [0.9 + offset]
+    columns["rout"] = [0.9015]
+    columns["tap"] = [0.9]
+    write_wrdata(folder / "op_state.txt", columns)
+
+
 def wake_columns(diff_tau, cm_tau, release=1e-6):
     # PD falls symmetrically about the release, so its half level is met at the release
     time = np.concatenate((np.linspace(0, release - 1e-9, 100), np.linspace(release + 1e-9, 15e-6, 3000)))
@@ -75,19 +84,38 @@ def wake_columns(diff_tau, cm_tau, release=1e-6):
 # ------------------------------------------------------------------------------
 def test_ac(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "ac.txt", ac_columns(0.97e6))
+    write_state(tmp_path)
     code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert list(figures) == ["edge_mhz", "ripple_db", "atten_4mhz_db", "dc_gain_db"]
+    assert list(figures) == ["edge_mhz", "ripple_db", "atten_4mhz_db", "dc_gain_db", "edge_peak_mhz",
+                             "op_ocm1_mv", "op_ocm2_mv", "op_ocm3_mv", "op_replica_mv"]
     assert figures["edge_mhz"] == pytest.approx(0.97, rel=2e-3)
+    assert figures["edge_peak_mhz"] == pytest.approx(0.97, rel=2e-3)
+    assert figures["op_ocm3_mv"] == pytest.approx(11.0, abs=1e-3)
+    assert figures["op_replica_mv"] == pytest.approx(1.5, abs=1e-3)
     assert figures["ripple_db"] == pytest.approx(0.5, abs=5e-3)
     assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
     assert 35 < figures["atten_4mhz_db"] < 40
 
 
+def test_ac_peaking_moves_peak_edge(tmp_path, monkeypatch, capsys):
+    columns = ac_columns()
+    frequency = columns["frequency"]
+    columns["gdb"] = columns["gdb"] + 0.3 * np.exp(-(np.log10(frequency / 50e3) / 0.1) ** 2)
+    write_wrdata(tmp_path / "ac.txt", columns)
+    write_state(tmp_path)
+    code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["edge_mhz"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["edge_peak_mhz"] == pytest.approx(0.9575, rel=2e-3)
+
+
 def test_thd(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "thd.txt", thd_columns())
+    write_state(tmp_path)
     code, figures, _ = run("thd", tmp_path, monkeypatch, capsys)
     assert code == 0
+    assert figures["op_ocm2_mv"] == pytest.approx(-7.0, abs=1e-3)
     assert figures["thd_db"] == pytest.approx(-40.0, abs=0.1)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
 
@@ -175,6 +203,14 @@ def test_missing_file(tmp_path, monkeypatch, capsys):
     assert "no such file" in error
 
 
+@pytest.mark.parametrize("bench, columns", [("ac", ac_columns()), ("thd", thd_columns())])
+def test_missing_state_file(tmp_path, monkeypatch, capsys, bench, columns):
+    write_wrdata(tmp_path / f"{bench}.txt", columns)
+    code, figures, error = run(bench, tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "op_state.txt: no such file" in error
+
+
 def test_missing_column(tmp_path, monkeypatch, capsys):
     columns = wake_columns(0.3e-6, 0.3e-6)
     del columns["vrep"]
@@ -198,6 +234,7 @@ def test_short_sweep(tmp_path, monkeypatch, capsys):
     columns = ac_columns()
     keep = columns["frequency"] < 3e6
     write_wrdata(tmp_path / "ac.txt", {name: value[keep] for name, value in columns.items()})
+    write_state(tmp_path)
     code, _, error = run("ac", tmp_path, monkeypatch, capsys)
     assert code != 0 and "does not reach" in error
 
@@ -245,6 +282,7 @@ def test_unknown_bench_and_no_dir(tmp_path, monkeypatch, capsys):
 
 def test_command_line(tmp_path):
     write_wrdata(tmp_path / "ac.txt", ac_columns())
+    write_state(tmp_path)
     done = subprocess.run([sys.executable, "-m", "nunrc.post", "ac"], cwd=ROOT,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
                           capture_output=True, text=True, timeout=60)

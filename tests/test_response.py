@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from nunrc.response import ResponseError, gain_at, measure, passband_edge
+from nunrc.response import ResponseError, gain_at, measure, passband_edge, peak_edge
 
 FREQUENCY = np.geomspace(1e3, 10e6, 2001)
 
@@ -67,6 +67,30 @@ def test_edge_interpolates_in_log_frequency():
     gain = np.array([0.0, 0.0, -1.0, -30.0])
     assert passband_edge(frequency, gain) == pytest.approx(10 ** 6.5, rel=1e-9)
     assert gain_at(frequency, gain, 10 ** 7.5) == pytest.approx(-15.5)
+
+
+def knotted_db(knots, frequency=FREQUENCY):
+    # piecewise linear in log frequency, exact between the sweep's points
+    decades, gains = zip(*knots)
+    return np.interp(np.log10(frequency), decades, gains)
+
+
+@pytest.mark.parametrize("knots", [
+    [(3, 0.0), (4.5, 0.2), (5.5, 0.6), (5.8, 0.1), (6.0, 0.3), (7.0, -40.0)],
+    [(3, 0.0), (4.5, 0.6), (5.5, 0.2), (5.8, 0.1), (6.0, 0.3), (7.0, -40.0)],
+])
+def test_peak_edge_below_dc_edge(knots):
+    # the final fall of 40.3 dB a decade from 0.3 dB at 1 MHz meets -0.5 dB
+    # (DC gain less 0.5) and 0.1 dB (peak of 0.6 less 0.5) at known points
+    gain = knotted_db(knots)
+    assert passband_edge(FREQUENCY, gain) == pytest.approx(10 ** (6 + 0.8 / 40.3), rel=1e-6)
+    assert peak_edge(FREQUENCY, gain) == pytest.approx(10 ** (6 + 0.2 / 40.3), rel=1e-6)
+    assert measure(FREQUENCY, gain).edge_hz == pytest.approx(10 ** (6 + 0.8 / 40.3), rel=1e-6)
+
+
+def test_peak_edge_of_a_droop_is_the_dc_edge():
+    gain = knotted_db([(3, 0.0), (5.0, -0.2), (6.0, -0.3), (7.0, -40.0)])
+    assert peak_edge(FREQUENCY, gain) == pytest.approx(passband_edge(FREQUENCY, gain), rel=1e-12)
 
 
 def test_never_crosses():
