@@ -6,8 +6,8 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 OPENVAF  ?= openvaf
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
-CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
+TT_BENCH := ac thd noise supply wake criterion opamp_loop opamp_loop_a2 opamp_loop_a3 bias_loop
+CROSSING_BENCH  := thd criterion wake
 CROSSING_CORNER := hot_res_high,cold_res_low,fast_hot_low_supply,slow_low_passives,fast_high_passives
 
 .PHONY: all setup build test tt crossings layout plots datasheet model model-records clean

@@ -43,6 +43,12 @@ XCBN  xp fn sky130_fd_pr__cap_mim_m3_1 W={cab_w} L={cab_l}
 XS3P  xn fp en vdda 0 nunrc_switch
 XS3N  xp fn en vdda 0 nunrc_switch
 
+* Common-mode path, each output to both inputs
+XRCPP fp xp 0 sky130_fd_pr__res_high_po_0p69 L={rc_l}
+XRCPN fp xn 0 sky130_fd_pr__res_high_po_0p69 L={rc_l}
+XRCNP fn xp 0 sky130_fd_pr__res_high_po_0p69 L={rc_l}
+XRCNN fn xn 0 sky130_fd_pr__res_high_po_0p69 L={rc_l}
+
 * R4 to A2's virtual grounds, the ADC load and wiring
 XR4P  fp vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
 XR4N  fn vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}
