@@ -258,3 +258,12 @@ Every row of this section is met with attempt 1. The locked row keeps
 8.3 mV at tt, short of the 20 mV (20 %) that was aimed at, because the
 replica's folding sources, which attempt 2 addressed, set the spread
 there.
+
+One more fixed-seed draw of 32 samples was run outside CI on the design of
+attempt 1 (``signoff sim signoff/nunrc.toml cm_hold --corner tt,slow --seed
+1000``, commit a78336f, core extracted). It gave A1, A2 and A3 at -58.2,
+-78.8 and -84.9 mV at tt (sigma 18.7, 24.8 and 27.3 mV) and at -52.3, -59.1
+and -71.1 mV at slow (sigma 15.1, 16.5 and 21.3 mV). The worst of its first
+16 samples was 50.8 mV at tt and 42.8 mV at slow, and its lowest margin
+estimate 9.70 at tt and 3.58 at slow. The CI draw is the less favourable
+of the two at tt, where the two sigmas differ by about 15 %.

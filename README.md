@@ -2,7 +2,7 @@
 
 NUNRC is a hard macro for an industrial and automotive sensor-interface chip. It is a third-order, 0.5 dB-ripple Chebyshev, fully differential active-RC low-pass filter with a 1 MHz passband edge, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It sits ahead of the ADC and is powered down between conversion bursts.
 
-A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas biquad (A2 lossy integrator, A3 integrator, crossed feedback from A3 to A2) sets the complex pair. The three NMOS-input folded-cascode op-amps carry no common-mode feedback. Each op-amp's negative common-mode transconductance Gmc holds its output common mode through the filter's own resistors, and the resistor level is bounded by the common-mode loop-gain criterion of Stability Analysis of Fully Differential Active-RC Filters (title in translation, section 2). One self-feedback bias loop, a replica half-circuit with a differential-pair error amplifier, holds the outputs at mid-supply. Transmission gates short the integrating capacitors after wake-up until a SystemVerilog sequencer releases them.
+A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas biquad (A2 lossy integrator, A3 integrator, crossed feedback from A3 to A2) sets the complex pair. The three NMOS-input folded-cascode op-amps carry no common-mode feedback. Each op-amp's negative common-mode transconductance Gmc holds its output common mode through the filter's own resistors, and the resistor level is bounded by the common-mode loop-gain criterion of Stability Analysis of Fully Differential Active-RC Filters (title in translation, section 2). A3, which has no resistor from its output to its own input, gets four RC of 8 RU from each output to both of its inputs. Their currents cancel differentially and hold A3's common mode locally, which breaks the positive common-mode loop through A2 and A3. One self-feedback bias loop, a replica half-circuit with a differential-pair error amplifier, holds the outputs at mid-supply. Transmission gates short the integrating capacitors after wake-up until a SystemVerilog sequencer releases them.
 
 ```
              RS 1k/side                                              ADC load
@@ -68,7 +68,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 |---|---|
 | `make tt` | the main job: the whole filter on transistors at tt, bench by bench, with its figures printed |
 | `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
-| `make crossings` | outside CI: the short benches at the specification's corner crossings, recorded in `doc/crossings.rst` |
+| `make crossings` | outside CI: the criterion, thd and wake benches at the specification's five corner crossings, recorded in `doc/crossings.rst` (the shorter benches run at the whole corner cube in `make test`) |
 | `make layout` | draws nunrc_ota and nunrc_bias into `build/gds/` (`make plots` writes the layout PNGs of `doc/`) |
 | `make sequencer` | the sequencer's Icarus testbench, power-up bench and reset test, with logs in `build/sequencer/` |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow into `build/flow/` and prints its DRC count and worst slacks, as the `flow` bench does |
@@ -107,7 +107,7 @@ The folders are listed below.
 | `flow/` | the Yosys script and the generator of the sequencer's transistor-cell netlist, and the sequencer's OpenROAD flow: `config.mk`, `nunrc_wake.sdc`, `nunrc_wake_flow.py` and the per-corner timing script `nunrc_wake_sta.tcl` |
 | `benches/` | ngspice decks, one a bench, the bench fixtures (source, ADC load, IBIAS mirror, edge shaping), the sequencer's SystemVerilog testbenches, and `model.py`, the model's command bench |
 | `nunrc/` | measurement code: edge and ripple, THD, settling, common-mode figures, the criterion's nodal model and the criterion bench, the sequencer bench, the model's parameters, decks and stability search, and its records |
-| `signoff/` | `nunrc.toml` (the whole filter), `nunrc_core.toml` (the drawn core, kind analog), the copied locked limits `nunrc.limits.toml`, and `pending` |
+| `signoff/` | `nunrc.toml` (the whole filter), `nunrc_core.toml` (the drawn core, kind analog), `nunrc_crossings.toml` (the short benches at the 16 corners of the process, supply, temperature and passive cube), the copied locked limits `nunrc.limits.toml`, and `pending` |
 | `tests/` | pytest tests, `cases/` for inputs the project writes, `fixtures/` for files taken from elsewhere, `faults/` for planted faults |
 | `doc/` | block notes, the design review record, design-failure notes and the attempts log |
 
