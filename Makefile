@@ -10,7 +10,7 @@ TT_BENCH := ac thd noise supply wake criterion opamp_loop bias_loop
 CROSSING_BENCH  := ac thd criterion opamp_loop bias_loop wake
 CROSSING_CORNER := hot_res_high,cold_res_low,fast_hot_low_supply,slow_low_passives,fast_high_passives
 
-.PHONY: all setup build test tt crossings layout plots datasheet model model-records clean
+.PHONY: all setup build test tt crossings sensitivity layout plots datasheet model model-records clean
 
 all: build
 
@@ -36,6 +36,11 @@ crossings: setup build layout
 	mkdir -p build/crossings
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCH) --corner $(CROSSING_CORNER) \
 	    > build/crossings/crossings.log 2>&1; status=$$?; cat build/crossings/crossings.log; exit $$status
+
+# common-mode sensitivity table at tt and slow, outside CI; runs and table in
+# build/sensitivity/
+sensitivity: setup build layout
+	$(PYTHON) -m nunrc.sensitivity --out build/sensitivity
 
 clean:
 	rm -rf build
