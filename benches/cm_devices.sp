@@ -164,6 +164,8 @@ XRLOAD load 0 0 sky130_fd_pr__res_high_po_0p69 L=73
 option numdgt=7
 op
 print all > devices_nominal.txt
+let fold_copy = 1e6*abs(i(v.xfold.x5.x5.vmeas))
+echo "fold_copy_ua = $&fold_copy"
 alter vgstep dc = 1m
 op
 print all > devices_gate.txt
@@ -171,6 +173,5 @@ alter vgstep dc = 0
 alter vdstep dc = 10m
 op
 print all > devices_drain.txt
-echo "copies = 100"
 .endc
 .end

@@ -18,9 +18,9 @@ OUTPUTS    = ("A1", "A2", "A3")
 SITES      = ("A1", "A2", "A3", "ROUT")
 INJECT_UA  = 0.15                  # iunit of benches/cm_gain.sp
 SAMPLES    = 2                     # device bench samples, 100 copies each
+CHECK      = 16                    # samples of the direct whole-filter run
 GATE_STEP  = 1e-3                  # V, vgstep of benches/cm_devices.sp
 DRAIN_STEP = 10e-3                 # V, vdstep of benches/cm_devices.sp
-LINEARITY  = 0.05                  # largest relative gap between the two signs
 
 OPERATING_POINT = "build/sensitivity/operating_point.spice"
 
@@ -37,9 +37,13 @@ class SensitivityError(ValueError):
 # an op-amp, or one current into ROUT. Two independent sides give half their
 # sum on each side, so a per-device sigma counts 1/sqrt(2). A tail's error
 # splits over both sides. The replica's two halves both feed ROUT.
+#
+# A cascode's threshold error moves the node below it, so its current error is
+# that error times the drain conductance of the folding source or the sink.
+# The pair's drain conductance is left out, because the tail holds the sum of
+# the pair currents and the pair's part of the change is differential.
 def _cascode(sigma):
-    return math.hypot(sigma["casp_vt"] * (sigma["fold_gds"] + sigma["pair_gds"]),
-                      sigma["casn_vt"] * sigma["sink_gds"])
+    return math.hypot(sigma["casp_vt"] * sigma["fold_gds"], sigma["casn_vt"] * sigma["sink_gds"])
 
 
 GROUP_RULES = {
@@ -127,6 +131,24 @@ def run_gain(out, jobs):
     signoff(["cm_gain", "--corner", ",".join(CORNERS), "--at", f"inject={codes}", "-j", str(jobs), "--out", str(out)])
 
 
+def run_check(out, jobs, samples):
+    signoff(["cm_gain", "--corner", ",".join(CORNERS), "--samples", str(samples), "-j", str(jobs), "--out", str(out)])
+
+
+def read_check(folder, corner):
+    """Return (samples, sigma, mean) per output from the direct mismatch run."""
+    rows = []
+    for path in sorted(Path(folder, "spec", "cm_gain").glob(f"{corner}_sample_*")):
+        data = read_wrdata(path / "cm_gain.txt")
+        rows.append([data[f"ocm{number}"][-1] for number in range(1, len(OUTPUTS) + 1)])
+    if len(rows) < 2:
+        raise SensitivityError(f"{folder}: fewer than two mismatch samples at {corner}")
+    rows = np.array(rows)
+    sigma = dict(zip(OUTPUTS, np.std(rows, axis=0, ddof=1)))
+    mean = dict(zip(OUTPUTS, np.mean(rows, axis=0)))
+    return len(rows), sigma, mean
+
+
 def run_devices(out, jobs, corner):
     signoff(["cm_devices", "--corner", corner, "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)])
 
@@ -151,8 +173,8 @@ def gain_matrix(runs, inject_ua=INJECT_UA):
     """Return (gain, linearity, mean) from the runs of one corner.
 
     gain maps (output, site) to mV/uA from the two signs, linearity to the gap
-    between the two one-sided slopes over their mean, and mean maps each
-    output to its nominal offset in mV.
+    between the two one-sided slopes in mV/uA, and mean maps each output to
+    its nominal offset in mV.
     """
     gain, linearity = {}, {}
     mean = {output: runs[0][f"ocm{number}"] for number, output in enumerate(OUTPUTS, start=1)}
@@ -162,7 +184,7 @@ def gain_matrix(runs, inject_ua=INJECT_UA):
             up = (runs[code][column] - runs[0][column]) / inject_ua
             down = (runs[0][column] - runs[-code][column]) / inject_ua
             gain[output, site] = (up + down) / 2
-            linearity[output, site] = abs(up - down) / max(abs(gain[output, site]), 1e-9)
+            linearity[output, site] = abs(up - down)
     return gain, linearity, mean
 
 
@@ -223,7 +245,7 @@ def device_figures(folder, corner):
         gate = read_print_all(run / "devices_gate.txt")
         drain = read_print_all(run / "devices_drain.txt")
         for group in groups:
-            keys = _copies(nominal, f"x{group}.")
+            keys = _copies(nominal, f"v.x{group}.")
             if not keys:
                 raise SensitivityError(f"{run}: no copies of {group}")
             base = np.array([nominal[key] for key in keys])
@@ -252,14 +274,16 @@ def device_figures(folder, corner):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-def corner_table(corner, gain, linearity, mean, groups, shares, figures):
+def corner_table(corner, gain, linearity, mean, groups, shares, figures, check=None):
     lines = [f"Corner {corner}", ""]
     lines.append("(a) Output common mode per injected current (mV/uA), into both outputs of an op-amp or into ROUT")
     lines.append(f"{'Output':<8}" + "".join(f"{site:>10}" for site in SITES) + f"{'mean (mV)':>12}")
     for output in OUTPUTS:
         lines.append(f"{output:<8}" + "".join(f"{gain[output, site]:>10.1f}" for site in SITES) + f"{mean[output]:>12.1f}")
-    worst = max(linearity.values())
-    lines.append(f"largest gap between the slopes of +/-{INJECT_UA:g} uA: {100 * worst:.1f} %")
+    worst = max(linearity, key=linearity.get)
+    largest = max(abs(gain[worst[0], site]) for site in SITES)
+    lines.append(f"largest gap between the slopes of +/-{INJECT_UA:g} uA: {linearity[worst]:.2f} mV/uA "
+                 f"({worst[1]} to {worst[0]}, {100 * linearity[worst] / largest:.1f} % of that output's largest gain)")
     lines.append("")
     lines.append("(b) Sigma of each output common mode by device group (mV)")
     lines.append(f"{'Group':<28}{'Site':>6}{'I (uA)':>9}" + "".join(f"{output:>8}" for output in OUTPUTS))
@@ -270,6 +294,10 @@ def corner_table(corner, gain, linearity, mean, groups, shares, figures):
     replica = {output: math.sqrt(sum(share[output] ** 2 for group, share in shares.items() if group.startswith("replica")))
                for output in OUTPUTS}
     lines.append(f"{'replica and error amplifier':<43}" + "".join(f"{replica[output]:>8.1f}" for output in OUTPUTS))
+    if check:
+        samples, sigma, sample_mean = check
+        lines.append(f"{f'direct run, sigma of {samples} samples':<43}" + "".join(f"{sigma[output]:>8.1f}" for output in OUTPUTS))
+        lines.append(f"{f'direct run, mean of {samples} samples':<43}" + "".join(f"{sample_mean[output]:>8.1f}" for output in OUTPUTS))
     lines.append("")
     lines.append(f"device figures ({figures['copies']} copies a group):")
     for group in ("fold", "sink", "tail", "rtail", "pair", "rpair", "casp", "casn"):
@@ -280,7 +308,7 @@ def corner_table(corner, gain, linearity, mean, groups, shares, figures):
     return "\n".join(lines)
 
 
-def corner_result(out, corner, jobs, reuse):
+def corner_result(out, corner, jobs, reuse, check):
     runs = read_gain_runs(out / "gain", corner)
     gain, linearity, mean = gain_matrix(runs)
     if not reuse:
@@ -289,13 +317,15 @@ def corner_result(out, corner, jobs, reuse):
     figures = device_figures(out / f"devices_{corner}", corner)
     groups = equivalent_currents(figures)
     shares = contributions(gain, groups)
-    return corner_table(corner, gain, linearity, mean, groups, shares, figures)
+    checked = read_check(out / "check", corner) if check else None
+    return corner_table(corner, gain, linearity, mean, groups, shares, figures, checked)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="output common-mode sensitivity table")
     parser.add_argument("--out", default="build/sensitivity")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--check", type=int, default=CHECK, help="samples of the direct mismatch run, 0 for none")
     parser.add_argument("--reuse", action="store_true", help="print the table from the runs already in --out")
     args = parser.parse_args(argv)
 
@@ -303,7 +333,9 @@ def main(argv=None):
     try:
         if not args.reuse:
             run_gain(out / "gain", args.jobs)
-        tables = [corner_result(out, corner, args.jobs, args.reuse) for corner in CORNERS]
+            if args.check:
+                run_check(out / "check", args.jobs, args.check)
+        tables = [corner_result(out, corner, args.jobs, args.reuse, args.check) for corner in CORNERS]
     except (SensitivityError, OSError, ValueError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

@@ -43,7 +43,7 @@ def test_equivalent_currents_of_sides_and_tails():
     assert groups["replica folding sources"] == ("ROUT", pytest.approx(0.2 * math.sqrt(2)))
     assert groups["replica tail"] == ("ROUT", pytest.approx(0.12))
     assert groups["replica error amplifier"] == ("ROUT", pytest.approx(0.05))
-    assert groups["A2 cascodes"][1] == pytest.approx(math.hypot(2e-3 * 15.0, 2e-3 * 2.0) / math.sqrt(2))
+    assert groups["A2 cascodes"][1] == pytest.approx(math.hypot(2e-3 * 10.0, 2e-3 * 2.0) / math.sqrt(2))
 
 
 def test_missing_gain_fails():
