@@ -178,6 +178,9 @@ def gain_matrix(runs, inject_ua=INJECT_UA):
     """
     gain, linearity = {}, {}
     mean = {output: runs[0][f"ocm{number}"] for number, output in enumerate(OUTPUTS, start=1)}
+    middle = runs[0]["v(vdda)"] / 2
+    mean["TAP"] = 1e3 * (runs[0]["v(xdut.xbias.tap)"] - middle)
+    mean["ROUT"] = 1e3 * (runs[0]["v(xdut.xbias.rout)"] - middle)
     for number, output in enumerate(OUTPUTS, start=1):
         column = f"ocm{number}"
         for code, site in enumerate(SITES, start=1):
@@ -280,6 +283,10 @@ def corner_table(corner, gain, linearity, mean, groups, shares, figures, check=N
     lines.append(f"{'Output':<8}" + "".join(f"{site:>10}" for site in SITES) + f"{'mean (mV)':>12}")
     for output in OUTPUTS:
         lines.append(f"{output:<8}" + "".join(f"{gain[output, site]:>10.1f}" for site in SITES) + f"{mean[output]:>12.1f}")
+    lines.append(f"replica nodes against VDDA/2: TAP {mean['TAP']:.1f} mV, ROUT {mean['ROUT']:.1f} mV")
+    offset_ua = 1e-3 * (mean["TAP"] - mean["ROUT"]) / figures["rload"]
+    lines.append(f"error amplifier's own offset as a current into ROUT: {offset_ua:.3f} uA, giving "
+                 + ", ".join(f"{output} {gain[output, 'ROUT'] * offset_ua:.1f} mV" for output in OUTPUTS))
     worst = max(linearity, key=linearity.get)
     largest = max(abs(gain[worst[0], site]) for site in SITES)
     lines.append(f"largest gap between the slopes of +/-{INJECT_UA:g} uA: {linearity[worst]:.2f} mV/uA "

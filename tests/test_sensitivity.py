@@ -64,7 +64,8 @@ def test_bad_sigma_fails():
 
 
 def test_gain_matrix_from_both_signs():
-    runs = {0: {"ocm1": -5.0, "ocm2": -6.0, "ocm3": -7.0}}
+    runs = {0: {"ocm1": -5.0, "ocm2": -6.0, "ocm3": -7.0,
+                "v(vdda)": 1.8, "v(xdut.xbias.tap)": 0.898, "v(xdut.xbias.rout)": 0.895}}
     for code in range(1, 5):
         runs[code] = {"ocm1": -5.0 + 15.0, "ocm2": -6.0 + 1.5 * code, "ocm3": -7.0}
         runs[-code] = {"ocm1": -5.0 - 15.0, "ocm2": -6.0 - 1.5 * code, "ocm3": -7.0}
@@ -72,4 +73,4 @@ def test_gain_matrix_from_both_signs():
     assert gain["A1", "A2"] == pytest.approx(100.0)
     assert gain["A2", "ROUT"] == pytest.approx(40.0)
     assert max(linearity.values()) == pytest.approx(0.0)
-    assert mean == {"A1": -5.0, "A2": -6.0, "A3": -7.0}
+    assert mean == {"A1": -5.0, "A2": -6.0, "A3": -7.0, "TAP": pytest.approx(-2.0), "ROUT": pytest.approx(-5.0)}
