@@ -128,7 +128,7 @@ def signoff(arguments):
 
 def run_gain(out, jobs):
     codes = ",".join(["0"] + [f"{code}{site}" for site in range(1, 5) for code in ("", "-")])
-    signoff(["cm_gain", "--corner", ",".join(CORNERS), "--at", f"inject={codes}", "-j", str(jobs), "--out", str(out)])
+    signoff(["cm_gain", "--corner", ",".join(CORNERS), "--at", f"inject={codes}", "--samples", "0", "-j", str(jobs), "--out", str(out)])
 
 
 def run_check(out, jobs, samples):
