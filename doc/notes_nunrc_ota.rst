@@ -358,3 +358,161 @@ criterion bench (criterion.margin and criterion.rail_ocm_v). The phase
 margin at slow is 3 degrees below the 60-degree design target, because the
 wider folding sources add about 35 fF to each drawn folding node (103 and
 106 fF against the 65 fF the schematic was sized with).
+
+9. Common-mode sensitivity
+==========================
+
+The output common-mode spread under mismatch is traced to its device groups
+below, at tt and at slow, on the present design. The figures come from
+``make sensitivity`` (``python3 -m nunrc.sensitivity``, runs and table in
+``build/sensitivity/``) at commit a8d5cc2, with nunrc_ota and nunrc_bias
+extracted from their drawing (capacitance only) and nunrc_switch from its
+schematic. The run took 40 minutes on two cores.
+
+9.1 Method
+----------
+
+The gain matrix comes from ``benches/cm_gain.sp``. Every run starts in
+power-down, releases PD at 2 us and INT_SHORT 1.9 us later, and averages
+each output common mode from 15 to 16 us. The averages from 13 to 14 us
+differ by less than 0.1 mV. A current of 0.15 uA is injected into both outputs of one op-amp,
+or into the replica output ROUT, once with each sign, and the gain is the
+mean of the two slopes. The run without injection gives the mean offset of
+each output.
+
+The current error of each device group comes from ``benches/cm_devices.sp``,
+which holds 100 copies of each device at the operating point of the nominal
+gain run (the bias lines and A2's inner nodes) and draws their mismatch
+with two fixed seeds. The kit models mismatch of nfet_01v8 and pfet_01v8 as
+a threshold shift that scales with the inverse root of the gate area, so one
+device of nf fingers has the current sigma of the extracted fingers
+together. The error amplifier's input offset is taken from 100 copies of
+it, each held at the nominal EAOUT by an ideal loop that moves its ROUT
+input.
+
+Each group's error is turned into an equivalent current at its injection
+site, in the units of the gain matrix, by the rules below. A group's share
+of an output's sigma is that current times the gain from its site, and the
+shares add in root sum of squares.
+
+======================  ======  ==================================================
+Group                   Site    Equivalent current
+======================  ======  ==================================================
+folding sources, sinks  op-amp  sigma of one device over root 2
+tail                    op-amp  half the sigma of the tail
+input pair              op-amp  tail gds times the pair's threshold sigma, over 2 root 2
+cascodes                op-amp  threshold sigma times the gds of the device below, over root 2
+folding sources, sinks  ROUT    sigma of one device times root 2
+tail                    ROUT    sigma of the tail
+input devices           ROUT    tail gds times the threshold sigma, over root 2
+cascodes                ROUT    as for the op-amp, times 2
+error amplifier         ROUT    input offset sigma over RLOAD
+======================  ======  ==================================================
+
+The input pair moves the output common mode only through the tail's drain
+conductance, because the tail holds the sum of the pair currents. For the
+same reason a PMOS cascode acts through the folding source's drain
+conductance alone. All three op-amps are taken at A2's operating point.
+
+The table leaves out the mismatch of the resistors (filter, divider and
+RLOAD), of the mirrors and diodes that make the bias lines (XMBN, XMBP,
+XMBNC, XMBPC, XMTRIM and the mirrors from IBIAS), whose errors reach the
+replica and the op-amps alike, and every second-order term. A direct
+fixed-seed mismatch run of the whole filter with the same power-down
+release checks the totals.
+
+9.2 Gain matrix
+---------------
+
+The table gives each output's common-mode shift per uA injected into both
+outputs of the op-amp of its column, or into ROUT, and each output's offset
+from VDDA/2 in the nominal run. The two signs agree within 0.6 mV/uA at tt.
+At slow the gain from A2 to A3 differs by 7.8 mV/uA (10 %) between the two
+signs, and every other entry by at most 2.0 mV/uA.
+
+======  ======  ======  ======  ======  ======  =========
+Corner  Output  A1      A2      A3      ROUT    Mean (mV)
+======  ======  ======  ======  ======  ======  =========
+tt      A1      35.2    10.7    23.5    -34.6   -4.4
+        A2      10.6    66.4    17.4    -47.1   -6.0
+        A3      20.1    -3.4    67.9    -42.2   -5.4
+slow    A1      31.2    -4.2    19.5    -23.2   -9.4
+        A2      -4.3    65.2    -7.9    -26.3   -10.8
+        A3      22.6    -54.4   79.0    -23.7   -9.7
+======  ======  ======  ======  ======  ======  =========
+
+9.3 Shares of the sigma
+-----------------------
+
+The table gives each group's equivalent current and its sigma at each
+output in mV. The last rows compare the root sum of squares with the sigma
+and mean of 16 fixed-seed samples of the whole filter, run with the same
+power-down release (``benches/sensitivity.toml``, seeds 1 to 16). With 16
+samples each measured sigma is uncertain by about 18 %.
+
+===========================  =======  =====  =====  =====  =========  =====  =====  =====
+Group                        tt (uA)  A1     A2     A3     slow (uA)  A1     A2     A3
+===========================  =======  =====  =====  =====  =========  =====  =====  =====
+replica folding sources      0.368    12.7   17.3   15.5   0.411      9.5    10.8   9.7
+replica sinks                0.133    4.6    6.3    5.6    0.151      3.5    4.0    3.6
+replica tail                 0.202    7.0    9.5    8.5    0.226      5.2    5.9    5.3
+replica input devices        0.005    0.2    0.2    0.2    0.009      0.2    0.2    0.2
+replica cascodes             0.035    1.2    1.6    1.5    0.042      1.0    1.1    1.0
+replica error amplifier      0.093    3.2    4.4    3.9    0.090      2.1    2.4    2.1
+A1 folding sources           0.184    6.5    1.9    3.7    0.205      6.4    0.9    4.6
+A1 sinks                     0.067    2.3    0.7    1.3    0.075      2.4    0.3    1.7
+A1 tail                      0.112    3.9    1.2    2.3    0.125      3.9    0.5    2.8
+A1 input pair                0.002    0.1    0.0    0.0    0.005      0.1    0.0    0.1
+A1 cascodes                  0.017    0.6    0.2    0.4    0.021      0.6    0.1    0.5
+A2 folding sources           0.184    2.0    12.2   0.6    0.205      0.9    13.4   11.2
+A2 sinks                     0.067    0.7    4.4    0.2    0.075      0.3    4.9    4.1
+A2 tail                      0.112    1.2    7.4    0.4    0.125      0.5    8.2    6.8
+A2 input pair                0.002    0.0    0.2    0.0    0.005      0.0    0.3    0.3
+A2 cascodes                  0.017    0.2    1.2    0.1    0.021      0.1    1.4    1.1
+A3 folding sources           0.184    4.3    3.2    12.5   0.205      4.0    1.6    16.2
+A3 sinks                     0.067    1.6    1.2    4.5    0.075      1.5    0.6    6.0
+A3 tail                      0.112    2.6    1.9    7.6    0.125      2.4    1.0    9.9
+A3 input pair                0.002    0.1    0.0    0.2    0.005      0.1    0.0    0.4
+A3 cascodes                  0.017    0.4    0.3    1.2    0.021      0.4    0.2    1.6
+total (root sum of squares)           18.5   26.4   24.9              14.9   21.3   27.6
+replica and error amplifier           15.6   21.3   19.0              11.6   13.2   11.9
+direct run, sigma                     23.3   31.5   34.7              18.6   24.4   39.2
+direct run, mean                      -5.4   -6.9   -8.7              -9.8   -9.2   -12.5
+===========================  =======  =====  =====  =====  =========  =====  =====  =====
+
+The device figures behind the equivalent currents are listed below for tt
+(slow in brackets), with the threshold sigma of the kit's model. The
+replica's folding sources, sinks and cascodes are taken as the op-amp's.
+
+================  ===============  ==================  ==================
+Device            I (uA)           Current sigma (uA)  VT sigma (mV)
+================  ===============  ==================  ==================
+folding source    178.4 (167.2)    0.260 (0.290)       0.133 (0.132)
+sink              56.7 (53.7)      0.094 (0.107)       0.089 (0.089)
+tail              243.5 (227.4)    0.224 (0.250)       0.049 (0.049)
+replica tail      243.5 (227.5)    0.202 (0.226)       0.044 (0.044)
+================  ===============  ==================  ==================
+
+The error amplifier's offset sigma is 3.24 mV at tt and 3.41 mV at slow,
+against an RLOAD of 34.8 and 37.9 kOhm.
+
+9.4 Reading
+-----------
+
+At tt the replica sets most of the spread, 15.6 to 21.3 mV of the 18.5 to
+26.4 mV totals, because a current at ROUT moves every output by 35 to
+47 mV/uA. At slow that gain falls to 23 to 26 mV/uA, and A3 is set by its
+own folding sources (16.2 mV) and by A2's through the gain of -54 mV/uA
+from A2 to A3, which shows A3's missing local hold, since its output common
+mode reaches a resistor only through R4 into A2's virtual ground. In the
+replica and in every op-amp the folding sources lead, followed by the tail
+and the sinks. A folding source turns its 0.13 mV threshold sigma into
+0.15 % of its current at a gm/I of 11 /V, so the lever is the current
+mismatch of the folding sources and tails, in the replica first and in A2
+and A3 at slow, where A3 also needs a local hold. The linear sum gives 64
+to 76 % of the measured variance of A1 and A2 but half of A3's, whose gain
+from A2 already changes by 10 % between the two signs at slow. The means
+follow the replica's output level. TAP lies 2.8 mV (tt) and 7.0 mV (slow)
+below VDDA/2, and the error amplifier's own offset puts ROUT a further 2.5
+and 5.2 mV lower, which is worth 2.5 to 3.6 mV at the outputs, so the
+op-amps' different DC loads move the means little.

@@ -69,6 +69,7 @@ Two commands do all the set-up on a fresh machine of this kind and run the work.
 | `make tt` | the main job: the whole filter on transistors at tt, bench by bench, with its figures printed |
 | `make test` | the tests: the pytest suite of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
 | `make crossings` | outside CI: the short benches at the specification's corner crossings, recorded in `doc/crossings.rst` |
+| `make sensitivity` | outside CI: the output common mode's gain from each injection point and each device group's share of its mismatch sigma at tt and slow, into `build/sensitivity/`, recorded in `doc/notes_nunrc_ota.rst` section 9 |
 | `make layout` | draws nunrc_ota and nunrc_bias into `build/gds/` (`make plots` writes the layout PNGs of `doc/`) |
 | `make sequencer` | the sequencer's Icarus testbench, power-up bench and reset test, with logs in `build/sequencer/` |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow into `build/flow/` and prints its DRC count and worst slacks, as the `flow` bench does |
