@@ -363,7 +363,8 @@ wider folding sources add about 35 fF to each drawn folding node (103 and
 ==========================
 
 The output common-mode spread under mismatch is traced to its device groups
-below, at tt and at slow, on the present design. The figures come from
+below, at tt and at slow, on the design before A3's common-mode path
+(section 10). The figures come from
 ``make sensitivity`` (``python3 -m nunrc.sensitivity``, runs and table in
 ``build/sensitivity/``) at commit a8d5cc2, with nunrc_ota and nunrc_bias
 extracted from their drawing (capacitance only) and nunrc_switch from its
