@@ -22,7 +22,10 @@ common-mode loop-gain criterion of Stability Analysis of Fully Differential
 Active-RC Filters (title in translation, section 2). One self-feedback bias
 loop, a replica half-circuit driving a differential-pair error amplifier,
 sets the PMOS folding current of all three op-amps and holds their outputs
-at mid-supply. Transmission gates short the integrating capacitors after a
+at mid-supply. A3, the only op-amp without a resistor from its output to
+its own input, has four resistors RC from each output to both of its
+inputs. Their currents cancel at each virtual ground in differential mode,
+and in common mode they hold A3's output through its own Gmc. Transmission gates short the integrating capacitors after a
 power-down release until the wake sequencer releases them.
 
 .. code-block:: text
@@ -48,11 +51,12 @@ and the capacitors are single cap_mim_m3_1 rectangles.
 Stage    Element                             Nominal value
 =======  ==================================  =====================
 A1       RIN (plus the 1 kOhm source), RF    RU = 35.0 kOhm at tt
-A1       C1                                  60 x 60.3 um, 7.24 pF
+A1       C1                                  60 x 59.71 um, 7.17 pF
 A2       R1, R4 (crossed from A3)            RU
 A2       RQ                                  1.706 RU
 A3       R3                                  RU
-A2, A3   CA, CB                              46 x 46 um, 4.23 pF
+A3       RC, four, output to both inputs     8 RU
+A2, A3   CA, CB                              46 x 45.55 um, 4.19 pF
 =======  ==================================  =====================
 
 2. Pins
@@ -230,6 +234,13 @@ once READY is high.
 The response below is from the ac bench of the same run, at the three
 corners, from the source EMF to the differential output with the ADC load.
 The dotted lines mark the 0.7 to 1.35 MHz window of the 0.5 dB edge.
+
+The 0.5 dB passband edge is the highest frequency at which the gain is
+0.5 dB below its value at 10 kHz, and the ripple is the peak-to-peak gain
+variation from 10 kHz up to that edge. The passband peak stands about
+0.1 dB above the 10 kHz gain, so an edge taken 0.5 dB below the peak is
+0.3 to 1.2 % lower. The ac bench prints that edge as edge_peak_mhz beside the
+row's figure.
 
 .. image:: frequency_response.png
 

@@ -575,3 +575,10 @@ The row cm_decay_reference holds each nominal run's time constant within
 the references are measured again. With A3's path the slowest mode is no
 longer one loop, and a nodal model shows the estimate reading up to 19 %
 low at very large ``|Gmc|``, which errs on the safe side.
+
+Where the loop gain is small the estimate is coarse, because the sample's
+time constant then differs little from the open one. At tt (loop gain
+0.09) a run whose first settle check came at 6 us in place of 10 us fitted
+a 10 % shorter time constant and an estimate of the cap of 100 in place of
+11, and at slow its A2 response no longer fitted within 2 %. The bench
+therefore keeps its first check at 10 us, as in the reference runs.
