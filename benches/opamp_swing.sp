@@ -33,22 +33,6 @@ Von   outn ocm 0
 set wr_singlescale
 set wr_vecnames
 
-* operating-point states
-* The bench holds the outputs, so only the replica is a state.
-op
-let supply = v(vdda)
-let rout = v(xbias.rout)
-let tap = v(xbias.tap)
-* a plot of its own, so that wrdata writes a single row
-set stateplot = $curplot
-setplot new
-let point = 0
-foreach name supply rout tap
-  let $name = {$stateplot}.$name
-end
-wrdata op_state.txt supply rout tap
-setplot $stateplot
-
 * transconductance, outputs held
 alter vinp dc = 1m
 alter vinn dc = -1m
@@ -84,5 +68,23 @@ else
   echo "opamp_swing: the gain never falls to half"
   quit 1
 end
+
+* operating-point states, after the sweeps so that they start as before
+* The bench holds the outputs, so only the replica is a state.
+alter vop dc = 0
+alter von dc = 0
+op
+let supply = v(vdda)
+let rout = v(xbias.rout)
+let tap = v(xbias.tap)
+* a plot of its own, so that wrdata writes a single row
+set stateplot = $curplot
+setplot new
+let point = 0
+foreach name supply rout tap
+  let $name = {$stateplot}.$name
+end
+wrdata op_state.txt supply rout tap
+setplot $stateplot
 .endc
 .end

@@ -206,47 +206,7 @@ of the results.
 
 .. records begin
 
-The records below were written by ``make model-records`` on commit bf4e936.
-It ran ``signoff sim signoff/nunrc.toml model opamp_swing thd --corner tt,slow,fast -j 3 --out build/model/records/signoff`` and then the model runs, in 24.3 minutes.
-The op-amp and bias block are extracted from their layout in the signoff runs,
-and every other figure of this section comes from the model.
-
-The stability boundary was found from the model's own common-mode growth rate
-for R between 5 kOhm and 2 MOhm, at each corner's Goc.
-The table gives the largest stable R in kOhm at a few values of Gmc, and none
-where the model stays stable over the whole range.
-
-======  ==========  =======  =======  =======  ======  ======  ======
-Corner  Goc (uA/V)  Gmc -40  Gmc -20  Gmc -10  Gmc -5  Gmc +2  Gmc +5
-======  ==========  =======  =======  =======  ======  ======  ======
-tt      0.346       35.6     72.4     150.0    322.7   84.9    29.5
-slow    0.358       35.6     72.5     150.3    324.3   85.7    29.6
-fast    0.397       35.7     72.8     151.5    330.0   88.1    29.8
-======  ==========  =======  =======  =======  ======  ======  ======
-
-The stopband attenuation of the model is given against its DC gain. The last
-two columns are the extracted transistor filter from the model bench's own
-ac run, which ends at 10 MHz.
-
-======  ==========  ==========  ==========  ===========  ===========  ==============  =================  ==================
-Corner  Edge (MHz)  4 MHz (dB)  8 MHz (dB)  12 MHz (dB)  20 MHz (dB)  Least 4-20 MHz  Transistors 4 MHz  Transistors 10 MHz
-======  ==========  ==========  ==========  ===========  ===========  ==============  =================  ==================
-tt      0.9729      39.1        57.2        67.5         79.7         39.1            39.2               63.0
-slow    0.8000      44.4        62.5        72.7         84.9         44.4            44.4               68.2
-fast    1.1872      33.7        51.9        62.2         74.3         33.7            33.8               57.7
-======  ==========  ==========  ==========  ===========  ===========  ==============  =================  ==================
-
-THD is taken over harmonics 2 to 9 of a 200 kHz tone, with the model's output
-limit vlim set from the opamp_swing half-gain level of the same corner. The
-transistor column is the extracted filter's thd bench at 0.8 Vpp.
-
-======  =============  ========  ============  ============  ============  ============  ==========  ====================  ========================
-Corner  Half gain (V)  vlim (V)  0.4 Vpp (dB)  0.8 Vpp (dB)  1.2 Vpp (dB)  1.6 Vpp (dB)  2 Vpp (dB)  Gain at 0.8 Vpp (dB)  Transistors 0.8 Vpp (dB)
-======  =============  ========  ============  ============  ============  ============  ==========  ====================  ========================
-tt      1.296          0.450     -100.3        -88.0         -80.5         -74.8         -70.2       -0.56                 -86.6
-slow    1.167          0.405     -99.9         -87.5         -79.9         -74.1         -69.3       -0.54                 -69.1
-fast    1.423          0.491     -98.0         -85.7         -78.3         -72.8         -68.3       -0.64                 -83.9
-======  =============  ========  ============  ============  ============  ============  ==========  ====================  ========================
+The last ``make model-records`` on commit 20dfeed failed after 38.1 minutes, so no record of that run is given. It ran ``signoff sim signoff/nunrc.toml model opamp_swing thd --corner tt,slow,fast -j 3 --out build/model/records/signoff``, and the failure was: signoff sim signoff/nunrc.toml model opamp_swing thd --corner tt,slow,fast -j 3 --out build/model/records/signoff failed (exit 1); see /work/main/build/model/records/signoff.log
 
 .. records end
 
