@@ -88,7 +88,7 @@ and ``doc/failure_upper_swing.rst``.
 =================================
 
 After A3's common-mode path and the 1 % smaller capacitors, ``make
-crossings`` was run again on the circuits of commit 5414fcf, with the core
+crossings`` was run again on the circuits of commit a78336f, with the core
 extracted. It now runs the criterion, thd and wake benches only
 (``benches/crossings.toml``), because ac, the three op-amp loops and the
 bias loop run at all 16 corners of the process, supply, temperature and
