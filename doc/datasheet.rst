@@ -119,58 +119,93 @@ model with that transistor filter.
 
 .. begin generated specification table
 
-The table was written by nunrc/datasheet_table.py from the CI run of commit 4fc4fc9 on 2026-12-24.
+The table was written by nunrc/datasheet_table.py from the CI run of commit 6e259f5 on 2026-12-24.
 
-======================  ===========  ======  ===============  ===============  ======  =======  ========================
-Row                     Limit        Unit    tt               slow             fast    Status   Source
-======================  ===========  ======  ===============  ===============  ======  =======  ========================
-passband_edge           0.7 to 1.35  MHz     0.9723           0.7998           1.186   met      core extracted
-passband_ripple         <= 0.9       dB      0.6051           0.5784           0.637   met      core extracted
-thd                     <= -50       dB      -86.57           -69.07           -83.88  met      core extracted
-cm_stability_margin     >= 1.5               4.743            2.184            7.487   met      core extracted
-wakeup_time             <= 6         us      3.853            4.297            3.531   met      core extracted
-supply_current          <= 3.5       mA      2.173                                     met      core extracted
-powerdown_current       <= 2         uA      0.08084                                   met      core extracted
-output_noise            <= 250       uV rms  137.6            130.7            140.2   stretch  core extracted
-powerdown_current_fast  <= 10        uA                                        2.458   stretch  core extracted
-passband_gain           -1 to 0.5    dB      -0.5644                                   met      core extracted
-stopband_attenuation    >= 30        dB      39.16            44.4             33.79   met      core extracted
-opamp_phase_margin      >= 55        deg     58.45            56.84            60.65   met      core extracted
-bias_loop_phase_margin  >= 45        deg     71.1             87.47            56.16   met      core extracted
-bias_startup            <= 1.5       us      0.9458           1.33             0.888   met      core extracted
-cm_hold_inside_bound    <= 100       mV      6.024            10.81            1.548   met      core extracted
-cm_rail_outside_bound   <= 0.25      V       0.1584           0.1249           0.2389  met      core extracted
-cm_hold_mismatch        <= 100       mV      16.99 to 65.5    15.42 to 98.09           met      core extracted
-model_edge_agreement    <= 3         %       0.0734           0.0135           0.126   met      model vs. core extracted
-sequencer_bench         <= 0                 0                                         met      RTL and cells in Icarus
-sequencer_reset         <= 0                 0                                         met      RTL in Icarus
-sequencer_route         <= 0                 0                                         met      OpenROAD flow
-sequencer_setup_slack   >= 0         ns      76.92                                     met      OpenROAD flow
-sequencer_hold_slack    >= 0         ns      0.1648                                    met      OpenROAD flow
-wakeup_time_count_26    <= 6         us      4.853            5.299            4.531   met      core extracted
-opamp_current_startup   <= 1.5       us      0.5622           0.7719           0.4496  met      core extracted
-opamp_a3_phase_margin   >= 55        deg     81.58            61.29            69.49   met      core extracted
-gmc_over_goc            >= 3                 26.27            48.93            16.56   met      core extracted
-bias_loop_low_supply    >= 45        deg     78.01            87.47            62.65   met      core extracted
-cm_mismatch_a1          -100 to 100  mV      -72.53 to 57.28  -64.67 to 39.57          met      core extracted
-cm_mismatch_a2          -100 to 100  mV      -105.9 to 95.59  -89.7 to 77.27           missed   core extracted
-cm_mismatch_a3          -100 to 100  mV      -98.57 to 78.24  -118.9 to 86.02          missed   core extracted
-======================  ===========  ======  ===============  ===============  ======  =======  ========================
+============================  ===========  ======  ===============  ===============  ======  =======  ========================
+Row                           Limit        Unit    tt               slow             fast    Status   Source
+============================  ===========  ======  ===============  ===============  ======  =======  ========================
+passband_edge                 0.7 to 1.35  MHz     0.9711           0.8001           1.181   met      core extracted
+passband_ripple               <= 0.9       dB      0.554            0.5347           0.5731  met      core extracted
+thd                           <= -50       dB      -86.06           -68.45           -83.39  met      core extracted
+cm_stability_margin           >= 1.5               11.44            5.162            18.6    met      core extracted
+wakeup_time                   <= 6         us      3.836            4.276            3.517   met      core extracted
+supply_current                <= 3.5       mA      2.173                                     met      core extracted
+powerdown_current             <= 2         uA      0.08085                                   met      core extracted
+output_noise                  <= 250       uV rms  139.4            133.1            141.5   stretch  core extracted
+powerdown_current_fast        <= 10        uA                                        2.459   stretch  core extracted
+passband_gain                 -1 to 0.5    dB      -0.5936                                   met      core extracted
+stopband_attenuation          >= 30        dB      38.93            44.17            33.57   met      core extracted
+opamp_phase_margin            >= 55        deg     58.44            56.85            60.64   met      core extracted
+bias_loop_phase_margin        >= 45        deg     71.1             87.47            56.16   met      core extracted
+bias_startup                  <= 1.5       us      0.9476           1.329            0.8886  met      core extracted
+cm_hold_inside_bound          <= 100       mV      5.953            10.65            1.509   met      core extracted
+cm_rail_outside_bound         <= 0.25      V       0.161            0.1176           0.2216  met      core extracted
+cm_hold_mismatch              <= 100       mV      12.08 to 91.74   5.387 to 59.35           met      core extracted
+model_edge_agreement          <= 3         %       0.0372           0.0208           0.0863  met      model vs. core extracted
+sequencer_bench               <= 0                 0                                         met      RTL and cells in Icarus
+sequencer_reset               <= 0                 0                                         met      RTL in Icarus
+sequencer_route               <= 0                 0                                         met      OpenROAD flow
+sequencer_setup_slack         >= 0         ns      76.92                                     met      OpenROAD flow
+sequencer_hold_slack          >= 0         ns      0.1648                                    met      OpenROAD flow
+wakeup_time_count_26          <= 6         us      4.836            5.278            4.517   met      core extracted
+opamp_current_startup         <= 1.5       us      0.5621           0.7727           0.4497  met      core extracted
+opamp_a2_phase_margin         >= 55        deg     58.9             57.91            61.23   met      core extracted
+opamp_a3_phase_margin         >= 55        deg     81.35            62.13            69.9    met      core extracted
+opamp_a3_phase_margin_hold    >= 55        deg     58.6             58.14            60.63   met      core extracted
+gmc_over_goc                  >= 3                 26.27            48.93            16.56   met      core extracted
+bias_loop_low_supply          >= 45        deg     78.01            87.47            62.65   met      core extracted
+cm_stability_margin_mismatch  >= 1.5               7.955 to 15.13   2.391 to 10.14           met      core extracted
+cm_decay_reference            0.9 to 1.1           1                0.9999                   met      core extracted
+cm_mismatch_a1                -100 to 100  mV      -66.61 to 70.85  -57.48 to 50.55          met      core extracted
+cm_mismatch_a2                -100 to 100  mV      -92.33 to 95.98  -68.91 to 60.01          met      core extracted
+cm_mismatch_a3                -100 to 100  mV      -91.67 to 95.04  -73.47 to 64.97          met      core extracted
+============================  ===========  ======  ===============  ===============  ======  =======  ========================
 
 .. end generated specification table
 
 4.2 Open rows
 -------------
 
-Three items are not met, and they stand in signoff/pending with their
-figures. The common mode of A2 and A3 under mismatch misses its project
-row of 100 mV at three sigma (-105.9 mV for A2 at tt and -118.9 mV for A3
-at slow, over 32 fixed-seed samples). Four attempts and an estimate of
-what the rows would need are recorded in the project's attempt log. The
-spread comes mostly from the replica's folding sources and tail, which set
-the balance of every op-amp. The power-up case of the sequencer passes on the synthesised
-sky130_fd_sc_hd cells and misses on the RTL in Icarus, whose flip-flops see
-no PD edge when PD is high from time zero (section 11).
+One item is not met, and it stands in signoff/pending with its figure. The
+power-up case of the sequencer passes on the synthesised sky130_fd_sc_hd
+cells and misses on the RTL in Icarus, whose flip-flops see no PD edge when
+PD is high from time zero (section 11).
+
+4.3 Corner cube
+---------------
+
+The short benches also run in CI at all 16 corners of the cube of ss and
+ff, 1.62 and 1.98 V, -40 and 125 C and low and high passives
+(``signoff/nunrc_crossings.toml``), with the core extracted. Their rows
+carry the specification's limits. The extremes from the run of section 4
+are listed below.
+
+=====================================  ==========  ===================  =======
+Figure                                 Extreme     Corner               Limit
+=====================================  ==========  ===================  =======
+0.5 dB passband edge (MHz)             0.703       ff, 1.62 V, 125 C,   >= 0.7
+                                                   high passives
+0.5 dB passband edge (MHz)             1.346       ss, 1.98 V, -40 C,   <= 1.35
+                                                   low passives
+passband ripple (dB)                   0.595       ss, 1.98 V, 125 C,   <= 0.9
+                                                   low passives
+attenuation at 4 MHz (dB)              30.2        ss, 1.98 V, -40 C,   >= 30
+                                                   low passives
+A1 phase margin (deg)                  55.5        ss, 1.98 V, -40 C,   >= 55
+                                                   low passives
+A2 phase margin (deg)                  55.9        ss, 1.98 V, -40 C,   >= 55
+                                                   low passives
+A3 phase margin, switch closed (deg)   61.6        ss, 1.62 V, -40 C,   >= 55
+                                                   low passives
+A3 phase margin, switch open (deg)     55.6        ss, 1.98 V, -40 C,   >= 55
+                                                   low passives
+bias loop phase margin (deg)           56.2        ff, 1.98 V, 125 C,   >= 45
+                                                   low passives
+=====================================  ==========  ===================  =======
+
+The edge keeps 0.4 % at the low end and 0.3 % at the high end of its
+window, and the op-amp loops keep 0.5 to 0.9 degrees at the ss, 1.98 V,
+-40 C corner with low passives.
 
 5. Power-down and wake-up
 =========================
@@ -206,8 +241,8 @@ Event after PD falls                   tt    slow  fast  Limit
 VDDA current within 5 % of final (us)  0.56  0.77  0.45  1.5
 replica output within 10 mV (us)       0.95  1.33  0.89  1.5
 READY rises (us)                       1.80  1.80  1.80
-output within 1 % and 20 mV (us)       3.85  4.30  3.53  6
-the same at COUNT 26 (us)              4.85  5.30  4.53  6
+output within 1 % and 20 mV (us)       3.84  4.28  3.52  6
+the same at COUNT 26 (us)              4.84  5.28  4.52  6
 =====================================  ====  ====  ====  =====
 
 The figures are from the wake bench of the run of section 4, with the
@@ -265,29 +300,33 @@ op-amp second pole (MHz)               161.5    167.6    154.0    core extracted
 Gmc (uA/V)                             -9.09    -17.47   -6.57    core extracted
 Goc (uA/V)                             0.346    0.358    0.397    core extracted
 RU (kOhm)                              35.01    38.12    32.17    kit resistor
-0.5 dB edge, transistors (MHz)         0.9723   0.7998   1.1857   core extracted
-0.5 dB edge, model (MHz)               0.9730   0.7999   1.1872   model
-edge error (%), limit 3                0.073    0.014    0.126    model
-ripple (dB)                            0.598    0.571    0.628    model
-attenuation at 4 MHz (dB)              39.11    44.38    33.72    model
-largest stable R, model (kOhm)         166.1    83.44    240.9    model
-largest stable R, criterion (kOhm)     166.1    83.42    240.9    criterion code
+0.5 dB edge, transistors (MHz)         0.9711   0.8001   1.1814   core extracted
+0.5 dB edge, model (MHz)               0.9715   0.7999   1.1825   model
+edge error (%), limit 3                0.037    0.021    0.086    model
+ripple (dB)                            0.545    0.525    0.562    model
+attenuation at 4 MHz (dB)              38.89    44.15    33.51    model
+largest stable R, model (kOhm)         400.7    197.3    597.1    model
+largest stable R, criterion (kOhm)     400.7    197.2    598.4    criterion code
 =====================================  =======  =======  =======  =============
 
 The unity-gain frequency is that of the op-amp's transconductance into
 its own output capacitance, which the filter's resistive load does not
 see. The model's largest stable R is found from its own common-mode growth
-rate, and the criterion code's from the poles of its nodal network. The two
-agree within 0.015 % because the boundary pole crosses at s = 0, where only
-Gmc, Goc and the resistors count.
+rate, and the criterion code's from the poles of its nodal network. The
+boundary pole crosses at s = 0, where only Gmc, Goc and the resistors
+count. The two agree within 0.22 %, because the criterion code takes RIN
+with the source as exactly RU, while the model has them 0.24 % apart, which
+moves the bound a little with A3's common-mode path.
 
 6.2 Stopband and distortion (model)
 -----------------------------------
 
 Records too long for CI use the model. They were written by ``make
-model-records`` on commit bf4e936, whose circuits are those of this
-datasheet, and every figure below comes from the model except where a
-column says so. The stopband attenuation relative to the DC gain is listed
+model-records`` on commit bf4e936, before A3's common-mode path and the
+1 % smaller capacitors, and were not rerun on the present circuits, so
+they describe the earlier design. The transistor attenuation at 4 MHz of
+the present design is in section 4. Every figure below comes from the
+model except where a column says so. The stopband attenuation relative to the DC gain is listed
 below.
 
 ======  ========  ========  =========  =========  ====================
@@ -336,16 +375,20 @@ Gmc (uA/V)                                     -9.10    -17.51   -6.57
 Goc (uA/V)                                     0.346    0.358    0.397
 RU (kOhm)                                      35.01    38.12    32.17
 abs(Gmc) RU                                    0.318    0.667    0.211
-largest stable R (kOhm)                        166.0    83.2     240.9
-margin, limit 1.5                              4.74     2.18     7.49
-common mode held at RU (mV from VDDA/2)        6.0      10.8     1.5
-common mode outside the bound (V from rail)    0.158    0.125    0.239
+largest stable R (kOhm)                        400.6    196.7    598.4
+margin, limit 1.5                              11.44    5.16     18.6
+common mode held at RU (mV from VDDA/2)        6.0      10.7     1.5
+common mode outside the bound (V from rail)    0.161    0.118    0.222
 =============================================  =======  =======  =======
 
-The outside run uses all filter resistors scaled together by 7.1 (tt),
-3.3 (slow) and 11.2 (fast), and lasts until A3's common mode has settled.
+The bound includes A3's common-mode path, whose four RC scale with the
+other filter resistors. Without the path the margins would be 4.74, 2.18
+and 7.49. The outside run uses all filter resistors scaled together by
+29.3 (tt), 13.4 (slow) and 47.0 (fast) and lasts until A3's common mode has
+settled. At fast no resistor level gives the 10 us growth that the bench
+aims at, so it takes the level of fastest growth (31 us).
 
-The map below shows the model's stability boundary over RU and Gmc at each
+The stability map below is from the earlier design (section 6.2). It shows the model's stability boundary over RU and Gmc at each
 corner's Goc, from ``make model-records`` on commit bf4e936, with the three
 corners' operating points. The filter is stable below the boundary. The
 boundaries of the three corners almost coincide, because Goc differs little
@@ -361,10 +404,11 @@ cm_rail_outside_bound).
 8. Crossings
 ============
 
-The short benches were also run once outside CI at the crossings that the
-supply, temperature and passive ranges allow, with the core extracted
-(``make crossings``, on the circuits of commit 5cb5c86, which are the
-circuits of this datasheet). The crossings are listed below.
+The criterion, thd and wake benches were run once outside CI at the
+crossings that the supply, temperature and passive ranges allow, with the
+core extracted (``make crossings``, on the circuits of commit a78336f,
+which are the circuits of this datasheet). The shorter benches run at the
+whole cube in CI (section 4.3). The crossings are listed below.
 
 ====================  =======  ======  ======  ===========
 Crossing              Process  VDDA    Temp    Res and cap
@@ -376,48 +420,56 @@ slow_low_passives     ss       1.62 V  -40 C   low
 fast_high_passives    ff       1.98 V  125 C   high
 ====================  =======  ======  ======  ===========
 
-Every row of the ac, thd, criterion, opamp_loop, bias_loop and wake benches
-was met at every crossing. The extremes are listed below.
+Every row of those benches was met at every crossing. The extremes are
+listed below.
 
 =====================================  ==========  ===================
 Figure                                 Extreme     Crossing
 =====================================  ==========  ===================
-0.5 dB passband edge                   0.707 MHz   fast_high_passives
-0.5 dB passband edge                   1.342 MHz   slow_low_passives
-passband ripple                        0.638 dB    fast_hot_low_supply
-attenuation at 4 MHz                   30.5 dB     slow_low_passives
-THD, 0.8 Vpp differential at 200 kHz   -73.8 dB    slow_low_passives
-criterion margin                       2.92        slow_low_passives
-op-amp phase margin                    55.9 deg    slow_low_passives
-A3 phase margin with the ADC load      60.7 deg    slow_low_passives
-bias loop phase margin                 62.5 deg    cold_res_low
-wake-up, COUNT 16                      4.59 us     hot_res_high
-wake-up, COUNT 26                      5.59 us     hot_res_high
+THD, 0.8 Vpp differential at 200 kHz   -73.2 dB    slow_low_passives
+criterion margin                       6.89        slow_low_passives
+common mode outside the bound          0.227 V     fast_hot_low_supply
+wake-up, COUNT 16                      4.57 us     hot_res_high
+wake-up, COUNT 13                      4.27 us     hot_res_high
+wake-up, COUNT 26                      5.57 us     hot_res_high
 =====================================  ==========  ===================
 
 Two fixed-seed mismatch draws of the wake bench at each crossing settled
-within 0.01 us of the nominal run. The A3 phase margin was run at the
-crossings separately, after its bench was added, on the same circuits.
+within 0.01 us of the nominal run. The figures of each crossing are in the
+project's crossing record.
 
 9. Mismatch
 ===========
 
 Mismatch is run with fixed seeds at tt and slow, where Gmc, and with it the
-common-mode error of a given current imbalance, is largest. The
-specification's row takes the largest output common-mode error of the three
-op-amps in each of 16 samples at each corner, and the project rows take the
-mean less and plus three sigma of each op-amp's error over 32 samples. Both
-are in the table of section 4. The largest error of the 16 samples is
-98.1 mV (slow, sample 12) against the limit of 100 mV, so the row is met
-with almost no margin. A2 and A3 miss the project rows at three sigma, as
-section 4.2 says. The error is set mostly by the replica's folding sources
-and tail, whose imbalance shifts the folding current of every op-amp.
+common-mode error of a given current imbalance, is largest. Every mismatch
+run starts in power-down and runs until its output common modes have
+settled. The specification's row takes the largest output common-mode error
+of the three op-amps in each of 16 samples at each corner, and the project
+rows take the mean less and plus three sigma of each op-amp's error over 32
+samples, and each sample's common-mode stability margin, estimated from the
+decay of its common mode after a small current step at A3's outputs. All
+are in the table of section 4.
+
+In the run of section 4 the largest error of the first 16 samples is
+91.7 mV at tt and 59.4 mV at slow against the limit of 100 mV. At three
+sigma over 32 samples, A2 and A3 reach -92.3 to 96.0 mV and -91.7 to
+95.0 mV at tt and -68.9 to 60.0 mV and -73.5 to 65.0 mV at slow. The
+lowest margin estimate of a sample is 2.39 at slow and 7.96 at tt.
+
+The spread at tt is set mostly by the replica's folding sources and tail,
+whose imbalance shifts the folding current of every op-amp, and at slow by
+each op-amp's own folding sources, tail and sinks. A3's common-mode path
+halved A3's sensitivity to its own and A2's imbalance at slow, where the
+loop through A2 and A3 made A3 the worst output before. The sensitivity
+table is in ``doc/notes_nunrc_ota.rst``, and a second fixed-seed draw, run
+outside CI, is in the project's attempt log.
 
 10. Noise
 =========
 
-The integrated differential output noise from 1 kHz to 1 MHz is 137.6 uV
-rms at tt, 130.7 uV rms at slow and 140.2 uV rms at fast, from the run of
+The integrated differential output noise from 1 kHz to 1 MHz is 139.4 uV
+rms at tt, 133.1 uV rms at slow and 141.5 uV rms at fast, from the run of
 section 4, against the stretch limit of 250 uV rms. The figures are
 estimates from ngspice's .noise at the operating point with READY high,
 because ngspice has no periodic noise analysis. The sequencer's clock is

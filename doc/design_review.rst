@@ -392,12 +392,12 @@ filter simulation.
        125 C, high-passive corner would fall to 0.698 MHz.
      - minor
      - C1, CA and CB were made 1 % smaller, which centres the edge over
-       the cube (0.704 to 1.345 MHz before the final run).
+       the cube (0.703 to 1.346 MHz in CI).
      - cube_passband_edge at the 16 corners.
    * - H4
      - With the path the slowest mode is no longer a single loop, so the
        margin estimated from a decay time reads up to 19 % low.
      - minor
      - Not fixed. The estimate errs low, so a sample it passes is stable,
-       and the worst sample still has 2.36 at slow.
+       and the worst sample still has 2.39 at slow in CI.
      - cm_stability_margin_mismatch.

@@ -1,6 +1,6 @@
-=====================================
+=======================================
 Failure: common mode from a DC solution
-=====================================
+=======================================
 
 1. Symptom
 ==========

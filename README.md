@@ -22,28 +22,29 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 4fc4fc9 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 20 min 22 s on 8 cores). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("core extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 6e259f5 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 31 min 29 s on 8 cores, while one other ngspice run held one core for the first 19 minutes). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("core extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.800 MHz (1.186 MHz at fast) | slow | core extracted |
-| passband ripple | at most 0.9 dB | 0.637 dB | fast | core extracted |
-| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -69.1 dB | slow | core extracted |
-| criterion margin (largest stable R over R) | at least 1.5 | 2.18 | slow | core extracted |
-| wake-up to 1 % and 20 mV | at most 6 us | 4.30 us | slow | core extracted |
+| passband edge (0.5 dB) | 0.7 to 1.35 MHz | 0.800 MHz (1.181 MHz at fast) | slow | core extracted |
+| passband ripple | at most 0.9 dB | 0.573 dB | fast | core extracted |
+| THD, 0.8 Vpp differential at 200 kHz | at most -50 dB | -68.5 dB | slow | core extracted |
+| criterion margin (largest stable R over R) | at least 1.5 | 5.16 | slow | core extracted |
+| wake-up to 1 % and 20 mV | at most 6 us | 4.28 us | slow | core extracted |
 | active supply current | at most 3.5 mA | 2.17 mA | tt | core extracted |
 | power-down current | at most 2 uA | 0.081 uA | tt | core extracted |
-| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 140.2 uV rms | fast | core extracted |
+| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 141.5 uV rms | fast | core extracted |
 | power-down current at fast, 125 C (stretch) | at most 10 uA | 2.46 uA | fast | core extracted |
-| model edge against the transistors | at most 3 % | 0.126 % | fast | model against core extracted |
+| output common mode under mismatch, worst of 16 samples | at most 100 mV | 91.7 mV | tt | core extracted |
+| model edge against the transistors | at most 3 % | 0.086 % | fast | model against core extracted |
 | sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | logic | RTL and cells in Icarus |
 | sequencer route, setup and hold slack (5 % derate) | 0 violations, at least 0 ns | 0, 76.92 ns, 0.165 ns | ss and ff views | stock OpenROAD flow |
 
-signoff ended SIGNOFF OPEN for `signoff/nunrc.toml`, because the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/nunrc_core.toml` (DRC, LVS, extraction, the extracted bias loop and the layout fault). All four planted faults were caught. signoff prints the rows of the whole filter as met "on the schematic", because nunrc_switch is not drawn.
+signoff ended SIGNOFF PASS for `signoff/nunrc.toml`, `signoff/nunrc_core.toml` (DRC, LVS, extraction, the extracted bias loop and the layout fault) and `signoff/nunrc_crossings.toml` (the corner cube). All four planted faults were caught. signoff prints the rows of the whole filter as met "on the schematic", because nunrc_switch is not drawn.
 
-The open items are the project rows for the output common mode of A2 and A3 under mismatch (-105.9 mV at tt and -118.9 mV at slow at three sigma, against 100 mV, after four recorded attempts in `doc/attempts.rst`) and the sequencer's power-up case on the RTL, which passes on the synthesised cells but not in RTL simulation, whose flip-flops see no PD edge when PD is high from time zero (`doc/notes_nunrc_wake.rst`). Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB.
+Every project row is met. The output common mode under mismatch, measured from a power-down release, stays within 100 mV at three sigma for each op-amp (A2 and A3 at 96.0 and 95.0 mV at tt, 68.9 and 73.5 mV at slow), and the lowest common-mode stability margin of a sample is 2.39 (slow). The locked mismatch row is met at 91.7 mV, without the 20 % margin that was aimed at (`doc/attempts.rst` section 10). In the corner cube the edge ranges from 0.703 to 1.346 MHz and every op-amp loop keeps at least 55.5 degrees. The one open item in `signoff/pending` is the sequencer's power-up case on the RTL, which passes on the synthesised cells but not in RTL simulation, whose flip-flops see no PD edge when PD is high from time zero (`doc/notes_nunrc_wake.rst`). Two test cases of the measurement code are listed misses (expected failures that do not fail CI): the reconstructed ladder of the reference paper gives a positive Gmc limit of 3.00 uA/V against the paper's 3.35 uA/V (section 2), and the nodal model gives 1.11 dB of ripple for 50 MHz op-amps against the plan's estimate of 1.3 dB.
 
-The crossing runs are recorded in `doc/crossings.rst`, the Verilog-A model and its records in `doc/notes_model.rst`, the drawn core in `doc/notes_nunrc_core.rst`, the sequencer, its benches and its flow in `doc/notes_nunrc_wake.rst`, the reviews of the plan in `doc/design_review.rst`, and each design failure in a `doc/failure_*.rst` note.
+The crossing runs are recorded in `doc/crossings.rst`, the Verilog-A model and its records in `doc/notes_model.rst`, the drawn core in `doc/notes_nunrc_core.rst`, the common-mode sensitivity, A3's common-mode path and the decay references in `doc/notes_nunrc_ota.rst`, the sequencer, its benches and its flow in `doc/notes_nunrc_wake.rst`, the reviews of the plan in `doc/design_review.rst`, and each design failure in a `doc/failure_*.rst` note.
 
 ## 2. Pins
 
