@@ -22,7 +22,7 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 6e259f5 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 31 min 29 s on 8 cores, while one other ngspice run held one core for the first 19 minutes). In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("core extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 6e259f5 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 31 min 29 s on 8 cores, while one other ngspice run held one core for the first 19 minutes). The same CI on the following commit b506d30, which changes only documents and plots, passed in 27 min 41 s with nothing else running. In every bench the op-amps and the bias block are extracted from their drawn layout (capacitance only), while nunrc_switch, the filter's passives and wiring, and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("core extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
