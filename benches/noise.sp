@@ -20,9 +20,14 @@ Vsrcp  srcp cm dc 0 ac 1
 Vsrcn  srcn cm dc 0
 Xsrc   srcp srcn inp inn bench_source
 
+* BW, low unless a row sets it
+.param bw = 0
+Vbwsrc bwsrc 0 {vdd*bw}
+Xbw    bwsrc bw vbench 0 bench_edge
+
 * Macro and its loads
 Xibias ibias vbench 0 bench_ibias
-Xdut   inp inn outp outn ibias pd ishort vdda 0 nunrc_filter
+Xdut   inp inn outp outn ibias pd ishort bw vdda 0 nunrc_filter
 Xadc   outp outn vdda 0 bench_adc_load
 
 * ------------------------------------------------------------------------------

@@ -6,6 +6,9 @@ opamp loop bench
 .include circuits/nunrc_values.spice
 .include benches/nunrc_bench.spice
 
+* BW, low unless a row sets it
+.param bw = 0
+
 * Supplies and control
 Vdd   vdda 0 {vdd}
 Vbs   vbench 0 {vdd}
@@ -13,6 +16,7 @@ Vpd   pd 0 0
 Vcm   cm 0 {vdd/2}
 Vvg   vground 0 {vdd/2}
 Ven   en 0 {vdd}
+Vbw   bw 0 {bw*vdd}
 
 * Bench IBIAS mirror
 Xibias ibias vbench 0 bench_ibias
@@ -42,6 +46,12 @@ XC1P  xn fp sky130_fd_pr__cap_mim_m3_1 W={c1_w} L={c1_l}
 XC1N  xp fn sky130_fd_pr__cap_mim_m3_1 W={c1_w} L={c1_l}
 XS1P  xn fp en vdda 0 nunrc_switch
 XS1N  xp fn en vdda 0 nunrc_switch
+
+* Added capacitors and their series gates
+XC1XP c1xn fp sky130_fd_pr__cap_mim_m3_1 W={c1x_w} L={c1x_l}
+XC1XN c1xp fn sky130_fd_pr__cap_mim_m3_1 W={c1x_w} L={c1x_l}
+XB1P  xn c1xn fp bw vdda 0 nunrc_bw_switch
+XB1N  xp c1xp fn bw vdda 0 nunrc_bw_switch
 
 * Next stage input and wiring
 XR1P  fp vground 0 sky130_fd_pr__res_high_po_0p69 L={ru_l}

@@ -6,12 +6,16 @@ opamp loop a2 bench
 .include circuits/nunrc_values.spice
 .include benches/nunrc_bench.spice
 
+* BW, low unless a row sets it
+.param bw = 0
+
 * Supplies and control
 Vdd   vdda 0 {vdd}
 Vbs   vbench 0 {vdd}
 Vpd   pd 0 0
 Vvg   vground 0 {vdd/2}
 Ven   en 0 {vdd}
+Vbw   bw 0 {bw*vdd}
 
 * Bench IBIAS mirror
 Xibias ibias vbench 0 bench_ibias
@@ -52,6 +56,12 @@ XCAP  xn fp sky130_fd_pr__cap_mim_m3_1 W={cab_w} L={cab_l}
 XCAN  xp fn sky130_fd_pr__cap_mim_m3_1 W={cab_w} L={cab_l}
 XS2P  xn fp en vdda 0 nunrc_switch
 XS2N  xp fn en vdda 0 nunrc_switch
+
+* Added capacitors and their series gates
+XCAXP caxn fp sky130_fd_pr__cap_mim_m3_1 W={cax_w} L={cax_l}
+XCAXN caxp fn sky130_fd_pr__cap_mim_m3_1 W={cax_w} L={cax_l}
+XB2P  xn caxn fp bw vdda 0 nunrc_bw_switch
+XB2N  xp caxp fn bw vdda 0 nunrc_bw_switch
 
 * R3 into A3's virtual ground and wiring
 * A3 in reset holds its virtual ground at its own output through the switch,

@@ -9,12 +9,16 @@ opamp loop a3 bench
 * ADC sampling switch, 1 closed (sampling), 0 open (converting)
 .param adc = 1
 
+* BW, low unless a row sets it
+.param bw = 0
+
 * Supplies and control
 Vdd   vdda 0 {vdd}
 Vbs   vbench 0 {vdd}
 Vpd   pd 0 0
 Vvg   vground 0 {vdd/2}
 Ven   en 0 {vdd}
+Vbw   bw 0 {bw*vdd}
 Vgn   adc_gn 0 {adc*vdd}
 Vgp   adc_gp 0 {(1 - adc)*vdd}
 
@@ -42,6 +46,12 @@ XCBP  xn fp sky130_fd_pr__cap_mim_m3_1 W={cab_w} L={cab_l}
 XCBN  xp fn sky130_fd_pr__cap_mim_m3_1 W={cab_w} L={cab_l}
 XS3P  xn fp en vdda 0 nunrc_switch
 XS3N  xp fn en vdda 0 nunrc_switch
+
+* Added capacitors and their series gates
+XCBXP cbxn fp sky130_fd_pr__cap_mim_m3_1 W={cbx_w} L={cbx_l}
+XCBXN cbxp fn sky130_fd_pr__cap_mim_m3_1 W={cbx_w} L={cbx_l}
+XB3P  xn cbxn fp bw vdda 0 nunrc_bw_switch
+XB3N  xp cbxp fn bw vdda 0 nunrc_bw_switch
 
 * Common-mode path, each output to both inputs
 XRCPP fp xp 0 sky130_fd_pr__res_high_po_0p69 L={rc_l}

@@ -27,9 +27,14 @@ Xseq clk pd 0 0 0 0 vdda_logic int_short ready vdda_logic 0 nunrc_wake_cells
 Vcm  cm 0 {vdd/2}
 Xsrc cm cm inp inn bench_source
 
+* BW, low unless a row sets it
+.param bw = 0
+Vbwsrc bwsrc 0 {vdd*bw}
+Xbw    bwsrc bw vbench 0 bench_edge
+
 * Macro and its loads
 Xibias ibias vbench 0 bench_ibias
-Xdut   inp inn outp outn ibias pd int_short vdda 0 nunrc_filter
+Xdut   inp inn outp outn ibias pd int_short bw vdda 0 nunrc_filter
 Xadc   outp outn vdda 0 bench_adc_load
 
 .control

@@ -63,8 +63,13 @@ Vsrcp srcp cm 0.2
 Vsrcn srcn cm -0.2
 Xsrc  srcp srcn inp inn bench_source
 
+* BW, low unless a row sets it
+.param bw = 0
+Vbwsrc bwsrc 0 {vdd*bw}
+Xbw    bwsrc bw vbench 0 bench_edge
+
 Xibias ibias vbench 0 bench_ibias
-Xdut   inp inn outp outn ibias pd int_short vdda 0 nunrc_filter
+Xdut   inp inn outp outn ibias pd int_short bw vdda 0 nunrc_filter
 Xadc   outp outn vdda 0 bench_adc_load
 
 .control

@@ -6,7 +6,7 @@
 * The parameter rscale lengthens every filter resistor together. It is 1 in the
 * product and is raised only by the criterion bench for its outside-bound run.
 
-.subckt nunrc_filter INP INN OUTP OUTN IBIAS PD INT_SHORT VDDA VSSA rscale=1
+.subckt nunrc_filter INP INN OUTP OUTN IBIAS PD INT_SHORT BW VDDA VSSA rscale=1
 
 * ------------------------------------------------------------------------------
 * Bias and power-down
@@ -25,6 +25,10 @@ xc1p  x1n  y1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} $ C1, real pole at 0
 xc1n  x1p  y1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l} $ C1, real pole at 0.6265 of the edge
 xs1p  x1n  y1p INT_SHORT VDDA VSSA nunrc_switch
 xs1n  x1p  y1n INT_SHORT VDDA VSSA nunrc_switch
+xc1xp c1xn y1p sky130_fd_pr__cap_mim_m3_1 w={c1x_w} l={c1x_l} $ C1X, added to C1 while BW is high
+xc1xn c1xp y1n sky130_fd_pr__cap_mim_m3_1 w={c1x_w} l={c1x_l} $ C1X, added to C1 while BW is high
+xb1p  x1n  c1xn y1p BW VDDA VSSA nunrc_bw_switch
+xb1n  x1p  c1xp y1n BW VDDA VSSA nunrc_bw_switch
 xa1   x1p  x1n y1p y1n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 
 * ------------------------------------------------------------------------------
@@ -43,6 +47,10 @@ xcap  x2n  y2p sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CA, pair at 1.06
 xcan  x2p  y2n sky130_fd_pr__cap_mim_m3_1 w={cab_w} l={cab_l} $ CA, pair at 1.0689 of the edge
 xs2p  x2n  y2p INT_SHORT VDDA VSSA nunrc_switch
 xs2n  x2p  y2n INT_SHORT VDDA VSSA nunrc_switch
+xcaxp caxn y2p sky130_fd_pr__cap_mim_m3_1 w={cax_w} l={cax_l} $ CAX, added to CA while BW is high
+xcaxn caxp y2n sky130_fd_pr__cap_mim_m3_1 w={cax_w} l={cax_l} $ CAX, added to CA while BW is high
+xb2p  x2n  caxn y2p BW VDDA VSSA nunrc_bw_switch
+xb2n  x2p  caxp y2n BW VDDA VSSA nunrc_bw_switch
 xa2   x2p  x2n y2p y2n vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 
 * ------------------------------------------------------------------------------
@@ -63,6 +71,10 @@ xrcnp OUTN x3p VSSA sky130_fd_pr__res_high_po_0p69 l={rc_l*rscale} $ matches xrc
 xrcnn OUTN x3n VSSA sky130_fd_pr__res_high_po_0p69 l={rc_l*rscale} $ matches xrcpp
 xs3p  x3n  OUTN INT_SHORT VDDA VSSA nunrc_switch
 xs3n  x3p  OUTP INT_SHORT VDDA VSSA nunrc_switch
+xcbxp cbxn OUTN sky130_fd_pr__cap_mim_m3_1 w={cbx_w} l={cbx_l} $ CBX, added to CB while BW is high
+xcbxn cbxp OUTP sky130_fd_pr__cap_mim_m3_1 w={cbx_w} l={cbx_l} $ CBX, added to CB while BW is high
+xb3p  x3n  cbxn OUTN BW VDDA VSSA nunrc_bw_switch
+xb3n  x3p  cbxp OUTP BW VDDA VSSA nunrc_bw_switch
 xa3   x3p  x3n OUTN OUTP vbn vbnc vbp vbpc PD pdb VDDA VSSA nunrc_ota
 
 * ------------------------------------------------------------------------------
@@ -81,4 +93,11 @@ cwy2p y2p VSSA 40f
 cwy2n y2n VSSA 40f
 cwoutn OUTN VSSA 60f
 cwoutp OUTP VSSA 60f
+* Added-capacitor plates sit beside their switches.
+cwc1xp c1xp VSSA 10f
+cwc1xn c1xn VSSA 10f
+cwcaxp caxp VSSA 10f
+cwcaxn caxn VSSA 10f
+cwcbxp cbxp VSSA 10f
+cwcbxn cbxn VSSA 10f
 .ends nunrc_filter

@@ -192,7 +192,7 @@ Vsrcp  srcp cm {input_diff / 2}
 Vsrcn  srcn cm {-input_diff / 2}
 Xsrc   srcp srcn inp inn bench_source
 Xibias ibias vbench 0 bench_ibias
-Xdut   inp inn outp outn ibias pd ishort vdda 0 nunrc_filter rscale={rscale}
+Xdut   inp inn outp outn ibias pd ishort 0 vdda 0 nunrc_filter rscale={rscale}
 Xadc   outp outn vdda 0 bench_adc_load
 
 .control

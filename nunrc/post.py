@@ -30,6 +30,7 @@ CM_DECAY_REFERENCE = {
 }
 WAKE_DIFF_TOL   = 0.01             # relative to the final differential output
 WAKE_CM_TOL     = 20e-3            # V
+BW_LEAD         = 0.5e-6           # s of record kept ahead of a BW change
 BIAS_TOL        = 10e-3            # V, replica output
 SUPPLY_TOL      = 0.05             # relative to the final supply current
 SUPPLY_AVERAGE  = 50e-9            # s, supply current averaging window
@@ -50,6 +51,7 @@ def post_ac(path):
         "edge_mhz":      result.edge_hz / 1e6,
         "ripple_db":     result.ripple_db,
         "atten_4mhz_db": result.atten_4mhz_db,
+        "atten_2mhz_db": result.dc_gain_db - response.gain_at(frequency, gain, 2e6),
         "dc_gain_db":    result.dc_gain_db,
         "edge_peak_mhz": response.peak_edge(frequency, gain) / 1e6,
         **op_state.read(path.with_name(op_state.FILE_NAME)),
@@ -141,6 +143,55 @@ def post_wake(path):
     }
 
 
+def _crossing(time, signal, rising):
+    """The one crossing of signal through half its highest level, interpolated."""
+    level = 0.5 * signal.max()
+    if rising:
+        found = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    else:
+        found = np.nonzero((signal[:-1] >= level) & (signal[1:] < level))[0]
+    if found.size != 1:
+        raise PostError(f"BW must {'rise' if rising else 'fall'} exactly once, "
+                        f"found {found.size} crossings")
+    i = found[0]
+    return float(time[i] + (level - signal[i]) / (signal[i + 1] - signal[i]) * (time[i + 1] - time[i]))
+
+
+def _recovery(time, event, stop, marker, data):
+    """Settle time of the output after event, judged on the record up to stop."""
+    inside = (time >= event - BW_LEAD) & (time <= stop)
+    t = time[inside]
+    differential = settling.settle_time(t, marker[inside], data["voutd"][inside],
+                                        WAKE_DIFF_TOL, relative=True)
+    common = settling.settle_time(t, marker[inside], data["ocm3"][inside], WAKE_CM_TOL)
+    return max(differential, common)
+
+
+def post_bw_change(path):
+    columns = ("time", "vbw", "vdda", "voutd", "ocm1", "ocm2", "ocm3")
+    data = read_wrdata(path, columns, min_rows=4)
+    time, bw = data["time"], data["vbw"]
+    up = _crossing(time, bw, rising=True)
+    down = _crossing(time, bw, rising=False)
+    if down <= up:
+        raise PostError("BW must rise before it falls")
+
+    # settle_time takes its event from a falling edge, so BW is inverted for
+    # the rise
+    recovery_up = _recovery(time, up, down - BW_LEAD, bw.max() - bw, data)
+    recovery_down = _recovery(time, down, time[-1], bw, data)
+
+    after = time >= up
+    rails = [np.minimum(data[name][after], data["vdda"][after] - data[name][after]).min()
+             for name in ("ocm1", "ocm2", "ocm3")]
+    return {
+        "recovery_us":      1e6 * max(recovery_up, recovery_down),
+        "recovery_up_us":   1e6 * recovery_up,
+        "recovery_down_us": 1e6 * recovery_down,
+        "rail_distance_v":  float(min(rails)),
+    }
+
+
 # op_state is a whole filter, op_state_aN one op-amp with the bias block, and
 # op_state_bias the bias block with op-amps whose outputs the bench holds.
 BENCHES = {
@@ -148,6 +199,7 @@ BENCHES = {
     "thd":           post_thd,
     "cm_hold":       post_cm_hold,
     "wake":          post_wake,
+    "bw_change":     post_bw_change,
     "op_state":      partial(op_state.read, opamps=op_state.FILTER),
     "op_state_a1":   partial(op_state.read, opamps=(1,)),
     "op_state_a2":   partial(op_state.read, opamps=(2,)),

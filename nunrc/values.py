@@ -11,7 +11,8 @@ RES_OHM_PER_UM   = 471.0        # res_high_po 0.69 um wide
 RES_END_OHM      = 520.0        # both contact ends together
 CAP_FARAD_PER_UM2 = 2.0e-15     # cap_mim_m3_1
 
-NAMES = ("ru_l", "rin_l", "rq_l", "rc_l", "c1_w", "c1_l", "cab_w", "cab_l")
+NAMES = ("ru_l", "rin_l", "rq_l", "rc_l", "c1_w", "c1_l", "cab_w", "cab_l",
+         "c1x_w", "c1x_l", "cax_w", "cax_l", "cbx_w", "cbx_l")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*(\$.*)?$", re.IGNORECASE)
 
 

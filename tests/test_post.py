@@ -89,6 +89,27 @@ def wake_columns(diff_tau, cm_tau, release=1e-6):
     }
 
 
+def bw_change_columns(up_tau=0.8e-6, down_tau=0.3e-6, cm_tau=0.5e-6, up=10e-6, down=20e-6, dip=0.0):
+    time = np.union1d(np.linspace(0, 30e-6, 6001), [up - 0.5e-9, up + 0.5e-9, down - 0.5e-9, down + 0.5e-9])
+    after_up = np.clip(time - up, 0, None)
+    after_down = np.clip(time - down, 0, None)
+    in_up = (time >= up) & (time < down)
+    voutd = np.full_like(time, 0.4)
+    voutd = np.where(in_up, 0.4 + 0.08 * np.exp(-after_up / up_tau), voutd)
+    voutd = np.where(time >= down, 0.4 - 0.04 * np.exp(-after_down / down_tau), voutd)
+    ocm = np.where(time >= up, 0.9 - (0.1 + dip) * np.exp(-after_up / cm_tau), 0.9)
+    return {
+        "time":  time,
+        "vbw":   np.interp(time, [0, up - 0.5e-9, up + 0.5e-9, down - 0.5e-9, down + 0.5e-9, 30e-6],
+                           [0, 0, 1.8, 1.8, 0, 0]),
+        "vdda":  np.full_like(time, 1.8),
+        "voutd": voutd,
+        "ocm1":  np.full_like(time, 0.9),
+        "ocm2":  np.full_like(time, 0.88),
+        "ocm3":  ocm,
+    }
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -97,8 +118,8 @@ def test_ac(tmp_path, monkeypatch, capsys):
     write_state(tmp_path)
     code, figures, _ = run("ac", tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert list(figures) == ["edge_mhz", "ripple_db", "atten_4mhz_db", "dc_gain_db", "edge_peak_mhz",
-                             "op_ocm1_mv", "op_ocm2_mv", "op_ocm3_mv", "op_replica_mv"]
+    assert list(figures) == ["edge_mhz", "ripple_db", "atten_4mhz_db", "atten_2mhz_db", "dc_gain_db",
+                             "edge_peak_mhz", "op_ocm1_mv", "op_ocm2_mv", "op_ocm3_mv", "op_replica_mv"]
     assert figures["edge_mhz"] == pytest.approx(0.97, rel=2e-3)
     assert figures["edge_peak_mhz"] == pytest.approx(0.97, rel=2e-3)
     assert figures["op_ocm3_mv"] == pytest.approx(11.0, abs=1e-3)
@@ -106,6 +127,8 @@ def test_ac(tmp_path, monkeypatch, capsys):
     assert figures["ripple_db"] == pytest.approx(0.5, abs=5e-3)
     assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
     assert 35 < figures["atten_4mhz_db"] < 40
+    # 0.5 dB Chebyshev of order 3 at 2 / 0.97 of its edge
+    assert figures["atten_2mhz_db"] == pytest.approx(20.1, abs=0.3)
 
 
 def test_ac_peaking_moves_peak_edge(tmp_path, monkeypatch, capsys):
@@ -176,6 +199,27 @@ def test_wake_takes_later_of_both(tmp_path, monkeypatch, capsys, diff_tau, cm_ta
     assert figures["settle_us"] == pytest.approx(1e6 * expected, rel=0.01)
     assert figures["bias_start_us"] == pytest.approx(0.2 * np.log(50), rel=0.01)
     assert figures["supply_start_us"] == pytest.approx(0.1 * np.log(1.5 / (0.05 * 1.9)), rel=0.01)
+
+
+@pytest.mark.parametrize("up_tau, down_tau", [(0.8e-6, 0.3e-6), (0.3e-6, 0.8e-6)])
+def test_bw_change_takes_later_of_both_edges(tmp_path, monkeypatch, capsys, up_tau, down_tau):
+    write_wrdata(tmp_path / "bw_change.txt", bw_change_columns(up_tau, down_tau, cm_tau=0.2e-6))
+    code, figures, _ = run("bw_change", tmp_path, monkeypatch, capsys)
+    assert code == 0
+
+    # 0.08 V and 0.04 V excursions against a 4 mV band
+    assert figures["recovery_up_us"] == pytest.approx(1e6 * up_tau * np.log(20), rel=0.01)
+    assert figures["recovery_down_us"] == pytest.approx(1e6 * down_tau * np.log(10), rel=0.01)
+    assert figures["recovery_us"] == pytest.approx(max(figures["recovery_up_us"], figures["recovery_down_us"]))
+    assert figures["rail_distance_v"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_bw_change_common_mode_sets_recovery(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "bw_change.txt", bw_change_columns(0.2e-6, 0.2e-6, cm_tau=1e-6, dip=0.5))
+    code, figures, _ = run("bw_change", tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["recovery_up_us"] == pytest.approx(1e6 * 1e-6 * np.log(0.6 / 20e-3), rel=0.01)
+    assert figures["rail_distance_v"] == pytest.approx(0.3, abs=1e-3)
 
 
 def with_supply_event(columns, start, width, size):
@@ -253,6 +297,42 @@ def test_wake_not_settled(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "wake.txt", wake_columns(5e-6, 0.3e-6))
     code, _, error = run("wake", tmp_path, monkeypatch, capsys)
     assert code != 0 and "not settled" in error
+
+
+def test_bw_change_edges_out_of_order(tmp_path, monkeypatch, capsys):
+    columns = bw_change_columns()
+    columns["vbw"] = 1.8 - columns["vbw"]
+    write_wrdata(tmp_path / "bw_change.txt", columns)
+    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "rise before it falls" in error
+
+
+def test_bw_change_missing_edge(tmp_path, monkeypatch, capsys):
+    columns = bw_change_columns()
+    columns["vbw"] = np.where(columns["time"] < 10e-6, 0.0, 1.8)
+    write_wrdata(tmp_path / "bw_change.txt", columns)
+    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "exactly once" in error
+
+
+def test_bw_change_output_still_drifting(tmp_path, monkeypatch, capsys):
+    columns = bw_change_columns()
+    columns["voutd"] = columns["voutd"] + 1e4 * np.clip(columns["time"] - 20e-6, 0, None)
+    write_wrdata(tmp_path / "bw_change.txt", columns)
+    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "not settled" in error
+
+
+def test_bw_change_missing_column(tmp_path, monkeypatch, capsys):
+    columns = bw_change_columns()
+    del columns["ocm3"]
+    write_wrdata(tmp_path / "bw_change.txt", columns)
+    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "ocm3" in error
 
 
 def test_cm_hold_missing_opamp(tmp_path, monkeypatch, capsys):
