@@ -6,7 +6,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 OPENVAF  ?= openvaf
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCH := ac thd noise supply wake criterion opamp_loop opamp_loop_a2 opamp_loop_a3 bias_loop
+TT_BENCH := ac thd noise supply wake bw_change criterion opamp_loop opamp_loop_a2 opamp_loop_a3 bias_loop
 CROSSING_BENCH  := thd criterion wake
 CROSSING_CORNER := hot_res_high,cold_res_low,fast_hot_low_supply,slow_low_passives,fast_high_passives
 
@@ -46,12 +46,13 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
-# Drawn op-amp and bias block
+# Drawn op-amp, bias block and switches
 # ------------------------------------------------------------------------------
 PYTHON_EXE ?= $(PYTHON)
 
 layout:
 	$(PYTHON_EXE) layout/nunrc_core.py build/gds
+	$(PYTHON_EXE) layout/nunrc_switches.py build/gds
 
 # doc/ PNGs, committed
 plots: layout

@@ -94,7 +94,80 @@ fast     149 ns       178 ns      1.4 ns
 The integrators are therefore released up to about 0.33 us after INT_SHORT
 falls.
 
-5. Notes
+5. Layout
+=========
+
+``layout/nunrc_switches.py`` draws nunrc_switch and the bandwidth switch
+nunrc_bw_switch with the row, deep n-well and spine helpers of
+``layout/nunrc_core.py``. ``make layout`` writes both cells to
+``build/gds``. The device table at the top of the script mirrors each
+schematic, and the script checks every drawn width against it. The rows of
+nunrc_switch are listed below, from the bottom of the cell.
+
+=====  ======  ===================  =====================================
+Row    Body    Devices              Fingers
+=====  ======  ===================  =====================================
+1      VSSA    XMI_N, XMG_N1        one each
+2      VSSA    XMN_PASS, XMG_N2     XMN_PASS in two of 10 um
+3      VDDA    XMP_PASS, XMG_P      one each, XMP_PASS 10 um
+4      VDDA    XMI_P1, XMI_P2       one each
+=====  ======  ===================  =====================================
+
+The rows of nunrc_bw_switch are listed below in the same way.
+
+=====  ======  =================================  ========================
+Row    Body    Devices                            Fingers
+=====  ======  =================================  ========================
+1      VSSA    XMI_N, XMG_N, XMW_OFF, XMD_N       one each
+2      PW      XMS_N, XMW_ON                      XMS_N in ten of 10 um
+3      VDDA    XMS_P, XMD_P, XMI_P, XMG_P         XMS_P in two of 10 um
+=====  ======  =================================  ========================
+
+The pass devices of each cell sit in adjacent rows next to the terminal
+spines. In the two-finger XMN_PASS, A has the middle strip, so the virtual
+ground carries less junction than the op-amp output. In XMS_N, VG has five
+strips and CX six.
+
+XMS_N and XMW_ON share a p-well PW over deep n-well, ringed by n-well tied
+to VDDA. XMW_OFF is drawn in the VSSA row outside PW, because inside it its
+VSSA source would forward-bias the well. The extracted netlist puts the
+bodies of all ten XMS_N fingers and of XMW_ON on PW and that of XMW_OFF on
+VSSA.
+
+Every series NMOS finger is 10 um wide. The models raise the threshold of
+narrow fingers, which matters where the gate has only 0.81 V of drive
+(``failure_switch_finger_width.rst``).
+
+The figures below come from ``signoff run signoff/nunrc_switch.toml``
+(DRC in the KLayout and Magic decks, LVS, area, and the two rows on the
+capacitance-only extraction) of the drawing described here.
+
+=======================  ===============  ================
+Figure                   nunrc_switch     nunrc_bw_switch
+=======================  ===============  ================
+Size (um)                31.34 x 48.37    24.66 x 56.48
+Area (um2)               1516             1393
+DRC errors (KLayout)     0                0
+DRC errors (Magic)       0                0
+LVS                      match            match
+Wiring (fF, all nets)    101.5            182.1
+=======================  ===============  ================
+
+The on-resistance rows of that run are given below. nunrc_switch holds A
+and B 10 mV apart about VDDA/2 with EN high through the bench's edge
+driver, and nunrc_bw_switch holds VG and CX 10 mV apart about VDDA/2 +
+0.1 V with BW high.
+
+=======  ==================  ====================  ======================
+Corner   Conditions          nunrc_switch (kOhm)   nunrc_bw_switch (Ohm)
+=======  ==================  ====================  ======================
+tt       tt, 1.8 V, 27 C     0.373                 57.6
+slow     ss, 1.62 V, -40 C   5.26                  569
+fast     ff, 1.98 V, 125 C   0.164                 28.4
+Limit                        at most 7             at most 800
+=======  ==================  ====================  ======================
+
+6. Notes
 ========
 
 A minimum gate (0.42/0.15 um NMOS and PMOS) measured about 3.7 MOhm in a

@@ -6,22 +6,22 @@ import sys
 
 import klayout.lay as lay
 
-CELLS     = ("nunrc_ota", "nunrc_bias")
+# cell and image height in pixels
+CELLS     = {"nunrc_ota": 900, "nunrc_bias": 900, "nunrc_switch": 500, "nunrc_bw_switch": 500}
 LYP       = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
-HEIGHT_PX = 900
 
 gds_folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
 png_folder = sys.argv[2] if len(sys.argv) > 2 else "doc"
 
-for cell in CELLS:
+for cell, height_px in CELLS.items():
     view = lay.LayoutView()
     view.load_layout(os.path.join(gds_folder, cell + ".gds"), LYP, True)
     view.max_hier()
     view.set_config("grid-visible", "false")
     view.set_config("background-color", "#ffffff")
     box = view.active_cellview().layout().top_cell().dbbox()
-    width = int(HEIGHT_PX * box.width() / box.height())
+    width = int(height_px * box.width() / box.height())
     view.zoom_box(box.enlarged(2, 2))
     path = os.path.join(png_folder, cell + "_layout.png")
-    view.save_image(path, width, HEIGHT_PX)
+    view.save_image(path, width, height_px)
     print(f"{path}: {os.path.getsize(path) // 1024} kB")
