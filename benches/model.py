@@ -13,6 +13,7 @@ OUTPUT_CAP = 0.3e-12   # per op-amp, as the criterion bench estimates it
 def main():
     env = environment()
     folder = env["dir"]
+    bw = model.corner_bw()
     if not model.OSDI_PATH.is_file():
         raise model.ModelError(f"{model.OSDI_PATH}: no compiled model (make model)")
 
@@ -21,21 +22,22 @@ def main():
     figures = model.block_figures(folder)
     states = op_state.read(folder / op_state.FILE_NAME, opamps=())
     parameters = model.model_parameters(figures, env["vdd"], model.wire_capacitances())
+    parameters["bw"] = bw
     model.write_parameters(folder / "model_parameters.json", parameters)
 
     # transistor filter and model
-    run_ngspice(folder, "transistor_ac", model.filter_deck(env))
+    run_ngspice(folder, "transistor_ac", model.filter_deck(env, bw))
     transistors = model.ac_response(folder / "transistor_ac.txt")
     filter_states = op_state.read(folder / model.FILTER_STATE_FILE)
     response = model.model_response(folder, parameters)
 
-    # largest stable R, model against criterion code
+    # largest stable R in the mode, model against criterion code
     bound = model.largest_stable_r(folder, parameters)
     if math.isinf(bound):
         raise model.ModelError(f"the model is stable up to {model.SEARCH_LIMIT:g} RU, so no bound")
     reference = criterion.largest_stable_r(
-        parameters["gmc"], parameters["goc"], c1=parameters["c1"], ca=parameters["cab"],
-        cb=parameters["cab"], output_capacitance=OUTPUT_CAP)
+        parameters["gmc"], parameters["goc"], **model.mode_capacitances(parameters, bw),
+        output_capacitance=OUTPUT_CAP)
     if math.isinf(reference):
         raise model.ModelError("the criterion code sets no bound")
 
@@ -49,6 +51,11 @@ def main():
         f"gmc_uav = {parameters['gmc'] * 1e6:.4g}",
         f"goc_uav = {parameters['goc'] * 1e6:.4g}",
         f"ru_kohm = {parameters['ru'] / 1e3:.4g}",
+        f"bw = {bw}",
+        f"c1x_pf = {parameters['c1x'] * 1e12:.4g}",
+        f"cax_pf = {parameters['cax'] * 1e12:.4g}",
+        f"cbx_pf = {parameters['cbx'] * 1e12:.4g}",
+        f"rbw_ohm = {parameters['rbw']:.4g}",
         f"transistor_edge_mhz = {transistors.edge_hz / 1e6:.5g}",
         f"edge_mhz = {response.edge_hz / 1e6:.5g}",
         f"edge_error_pct = {model.edge_error_pct(response.edge_hz, transistors.edge_hz):.3g}",

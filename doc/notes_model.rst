@@ -179,13 +179,85 @@ which the differential gain has fallen to half. vlim is
 assumes the same limit below VDDA/2. The limit changes only the differential
 output conductance, and the input pair stays linear in the model, so the THD
 record gives the distortion of the output stages alone. In the records of
-section 7 the model's THD at 0.8 Vpp lies within 1.7 dB of the transistor
+section 8 the model's THD at 0.8 Vpp lies within 1.7 dB of the transistor
 filter's at tt and fast, but 18 dB below it at slow. The output stages do
 not set the distortion at slow, so the THD row stays with the transistor
 bench, and the model's THD against amplitude is an estimate of the output
 stages' share only.
 
-6. Not modelled
+6. Second bandwidth
+===================
+
+The integer parameter bw selects the 0.5 MHz mode. At bw = 1 the module adds
+C1X beside each C1, CAX beside each CA and CBX beside each CB. Each added
+capacitor has its own free plate node, which carries the plate's wire
+estimate, and joins its virtual ground through the series gate, a plain
+resistor rbw. At bw = 0 the discharge gate holds the free plate at the
+op-amp output, so the added capacitor carries no current and its plate's
+wire estimate loads the output. Any value of bw other than 0 or 1 stops the
+run, in the module by its range and in ``nunrc.model`` before a deck is
+written.
+
+The bench measures the added capacitors and the gate like the other
+passives, so their sizes come only from ``circuits/nunrc_values.spice``.
+The module's defaults are never used, because a model card without a
+measured value is refused.
+
+================  ==================================================  ==============================
+Parameter         Meaning                                             Block simulation
+================  ==================================================  ==============================
+bw                0 for 1 MHz, 1 for 0.5 MHz                          from the row's ``at``
+c1x, cax, cbx     C1X, CAX and CBX                                    cap_mim_m3_1 at 1 MHz
+rbw               series gate while BW is high                        nunrc_bw_switch at 10 Hz
+cwcx              wire estimate of each free plate                    read from nunrc_filter.spice
+================  ==================================================  ==============================
+
+The gate is measured with its virtual-ground side and its output side at
+VDDA/2 and BW driven high through bench_edge. signoff passes the row's bw to
+the bench as SIGNOFF_BW, and the bench drives the transistor filter's BW pin
+to the same level through bench_edge, so both edges of a run belong to one
+mode. The largest stable R is searched in the mode too, with the stability
+record lengthened by the ratio of the mode's capacitors to the base ones.
+
+The table below gives the figures of ``signoff sim signoff/nunrc.toml model
+--corner tt --out build/work_model/tt0`` and the same command at slow and
+fast (folders ``slow0`` and ``fast0``), each of which runs the bench in both
+modes. They were made on the working tree over commit 96e0e38, before the
+second bandwidth was committed. The run at ``--at bw=1`` (folder ``tt1``)
+repeated the tt figures of bw = 1.
+
+=============================  =======  =======  =======  =======  =======  =======
+Figure                         tt       tt       slow     slow     fast     fast
+                               bw = 0   bw = 1   bw = 0   bw = 1   bw = 0   bw = 1
+=============================  =======  =======  =======  =======  =======  =======
+c1x (pF)                       7.086    7.086    7.926    7.926    6.286    6.286
+cax, cbx (pF)                  4.151    4.151    4.647    4.647    3.679    3.679
+rbw (Ohm)                      30.22    30.22    96.87    96.87    21.52    21.52
+transistor_edge_mhz            0.9728   0.48458  0.80104  0.3999   1.1837   0.58804
+edge_mhz                       0.97159  0.48432  0.79994  0.39963  1.1826   0.58768
+edge_error_pct (row, max 3)    0.124    0.0529   0.138    0.0685   0.0963   0.061
+ripple_db                      0.5453   0.5      0.5259   0.5      0.5627   0.5
+rmax_kohm                      400.7    400.7    197.3    197.3    597.1    597.4
+criterion_rmax_kohm            400.7    400.7    197.2    197.2    598.4    598.4
+=============================  =======  =======  =======  =======  =======  =======
+
+At bw = 1 no passband peak rises above the 10 kHz gain in either filter, so
+the ripple reads the edge's own 0.5 dB. The largest stable R does not move
+with the mode, because the boundary pole
+crosses at s = 0, where no capacitor counts. The gate costs little at
+VDDA/2. Model runs on the slow parameters of ``slow0`` at bw = 1 put the
+edge 0.23 % higher with rbw set to zero, and 1.2 % lower with the 540 Ohm
+that ``circuits/nunrc_bw_switch.spice`` gives for the gate at slow with its
+virtual ground at 0.91 V.
+
+The model leaves out the gate's dependence on the virtual-ground level, so
+the rise of rbw at slow when a virtual ground sits above VDDA/2 is not
+seen. It also leaves out the gates' own capacitance on the virtual ground
+and the plate, the discharge gate's resistance and the leakage of both
+gates when off. bw is fixed for a run, so a change of BW while running is
+left to the bw_change bench.
+
+7. Not modelled
 ===============
 
 The model has no noise, supply current, power-down, integrator short or
@@ -194,7 +266,7 @@ own capacitance to the substrate (about 2.7 fF per unit resistor at tt, from
 the block sweep) and the op-amps' feedthrough from input to output are left
 out.
 
-7. Records
+8. Records
 ==========
 
 ``make model-records`` (outside CI) runs the model, opamp_swing and thd

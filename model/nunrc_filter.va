@@ -26,12 +26,29 @@
 `define RES(a, b, r) I(a, b) <+ V(a, b) / ((r) * rscale);
 `define CAP(a, b, c) I(a, b) <+ (c) * ddt(V(a, b));
 
+// ------------------------------------------------------------------------------
+// Bandwidth gate
+// ------------------------------------------------------------------------------
+// VG is the virtual ground, CX the added capacitor's free plate and OUT the
+// integrator output. While bw is 1 the series gate joins CX to VG through
+// rbw. While bw is 0 the discharge gate holds CX at OUT, so the added
+// capacitor carries no current. A zero rbw joins CX to VG directly.
+`define GATE(vg, cx, out) \
+    if (bw == 1) begin \
+        if (rbw > 0) \
+            I(vg, cx) <+ V(vg, cx) / rbw; \
+        else \
+            V(vg, cx) <+ 0; \
+    end else \
+        V(cx, out) <+ 0;
+
 module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
     inout inp, inn, outp, outn, vdda, vssa;
     electrical inp, inn, outp, outn, vdda, vssa;
     electrical x1p, x1n, y1p, y1n, d1;
     electrical x2p, x2n, y2p, y2n, d2;
     electrical x3p, x3n, d3;
+    electrical c1xp, c1xn, caxp, caxn, cbxp, cbxn;
 
     // --------------------------------------------------------------------------
     // Op-amp parameters
@@ -61,6 +78,16 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
     parameter real cwout  = 60e-15   from [0:inf);  // wiring, each macro output
     parameter real rscale = 1        from (0:inf);  // every filter resistor together
 
+    // --------------------------------------------------------------------------
+    // Bandwidth parameters
+    // --------------------------------------------------------------------------
+    parameter integer bw  = 0        from [0:1];    // 1 adds C1X, CAX and CBX (0.5 MHz)
+    parameter real c1x    = 7.1e-12  from [0:inf);  // C1X, beside C1
+    parameter real cax    = 4.15e-12 from [0:inf);  // CAX, beside CA
+    parameter real cbx    = 4.15e-12 from [0:inf);  // CBX, beside CB
+    parameter real rbw    = 30       from [0:inf);  // series gate, on
+    parameter real cwcx   = 10e-15   from [0:inf);  // wiring, each added plate
+
     real gm, cout, vmid, idiff, icm;
 
     // Each side's share of the differential output current through rout. Its
@@ -84,6 +111,10 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
         `RES(y1n, x1p, ru)
         `CAP(x1n, y1p, c1)
         `CAP(x1p, y1n, c1)
+        `CAP(c1xn, y1p, c1x)
+        `CAP(c1xp, y1n, c1x)
+        `GATE(x1n, c1xn, y1p)
+        `GATE(x1p, c1xp, y1n)
         `OPAMP(x1p, x1n, y1p, y1n, d1)
 
         // A2 lossy integrator, R4 crossed from A3
@@ -95,6 +126,10 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
         `RES(outn, x2p, ru)
         `CAP(x2n, y2p, cab)
         `CAP(x2p, y2n, cab)
+        `CAP(caxn, y2p, cax)
+        `CAP(caxp, y2n, cax)
+        `GATE(x2n, caxn, y2p)
+        `GATE(x2p, caxp, y2n)
         `OPAMP(x2p, x2n, y2p, y2n, d2)
 
         // A3 integrator, its negative output on OUTP
@@ -102,6 +137,10 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
         `RES(y2n, x3p, ru)
         `CAP(x3n, outn, cab)
         `CAP(x3p, outp, cab)
+        `CAP(cbxn, outn, cbx)
+        `CAP(cbxp, outp, cbx)
+        `GATE(x3n, cbxn, outn)
+        `GATE(x3p, cbxp, outp)
         `OPAMP(x3p, x3n, outn, outp, d3)
 
         // A3 common-mode path, each output to both inputs
@@ -123,5 +162,11 @@ module nunrc_filter_model(inp, inn, outp, outn, vdda, vssa);
         `CAP(y2n, vssa, cwy)
         `CAP(outp, vssa, cwout)
         `CAP(outn, vssa, cwout)
+        `CAP(c1xp, vssa, cwcx)
+        `CAP(c1xn, vssa, cwcx)
+        `CAP(caxp, vssa, cwcx)
+        `CAP(caxn, vssa, cwcx)
+        `CAP(cbxp, vssa, cwcx)
+        `CAP(cbxn, vssa, cwcx)
     end
 endmodule

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+import os
 import pathlib
 import re
 
@@ -10,12 +11,14 @@ import numpy as np
 from scipy.optimize import brentq
 
 from nunrc import op_state, response
-from nunrc.criterion_bench import BenchError, preamble, run_ngspice
+from nunrc.criterion_bench import (SCHEMATIC_CELLS, BenchError, preamble, run_ngspice,
+                                   subcircuits)
 from nunrc.waveform import read_wrdata
 
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
 OSDI_PATH   = ROOT / "build" / "model" / "nunrc_filter.osdi"
 FILTER_PATH = ROOT / "circuits" / "nunrc_filter.spice"
+GATE_CELL   = "nunrc_bw_switch"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -40,6 +43,7 @@ SCALE_TOLERANCE  = 1e-4      # relative, on R at the boundary
 
 PARAMETERS = ("gain", "rout", "fu", "fp2", "cin", "gmc", "goc",
               "rin", "ru", "rq", "rc", "c1", "cab", "cwx", "cwy", "cwout",
+              "c1x", "cax", "cbx", "rbw", "cwcx",
               "adc_r", "adc_c", "vdd")
 
 
@@ -48,12 +52,52 @@ class ModelError(BenchError):
 
 
 # ------------------------------------------------------------------------------
+# Bandwidth mode
+# ------------------------------------------------------------------------------
+def corner_bw(environ=None):
+    """BW of the run from SIGNOFF_BW, 0 when signoff sets none."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_BW")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_BW = '{text}' is not a number") from None
+    if value not in (0.0, 1.0):
+        raise ModelError(f"SIGNOFF_BW = '{text}' must be 0 or 1")
+    return int(value)
+
+
+def checked_bw(bw):
+    if isinstance(bw, bool) or not isinstance(bw, (int, float)) or bw not in (0, 1):
+        raise ModelError(f"bw = {bw!r} must be 0 or 1")
+    return int(bw)
+
+
+def mode_capacitances(parameters, bw):
+    """C1, CA and CB of the mode, each with its added capacitor while bw is 1."""
+    bw = checked_bw(bw)
+    return {"c1": parameters["c1"] + bw * parameters["c1x"],
+            "ca": parameters["cab"] + bw * parameters["cax"],
+            "cb": parameters["cab"] + bw * parameters["cbx"]}
+
+
+def gate_include(env):
+    """Include line of the bandwidth gate, which stays schematic, unless signoff gives it."""
+    if GATE_CELL in subcircuits(env["netlist"]) or GATE_CELL in SCHEMATIC_CELLS:
+        return ""
+    return f".include {ROOT / 'circuits' / (GATE_CELL + '.spice')}"
+
+
+# ------------------------------------------------------------------------------
 # Wire estimates of the filter netlist
 # ------------------------------------------------------------------------------
 WIRE = re.compile(r"^(cw\w+)\s+(\S+)\s+vssa\s+([0-9.]+)f\s*$", re.IGNORECASE)
 WIRE_GROUPS = {"cwx": ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n"),
                "cwy": ("y1p", "y1n", "y2p", "y2n"),
-               "cwout": ("outp", "outn")}
+               "cwout": ("outp", "outn"),
+               "cwcx": ("c1xp", "c1xn", "caxp", "caxn", "cbxp", "cbxn")}
 
 
 def wire_capacitances(path=FILTER_PATH):
@@ -108,7 +152,7 @@ def block_deck(env):
                  "let iin = i(vinp)",
                  f"wrdata {name}.txt iout iout_cm iin"]
     runs = "\n".join(runs)
-    return preamble(env, "model block bench") + f"""
+    return preamble(env, "model block bench") + f"""{gate_include(env)}
 Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
 Vpd    pd     0 0
@@ -138,6 +182,17 @@ Vc1    c1   mid dc 0 ac 1
 Xc1    c1   0 sky130_fd_pr__cap_mim_m3_1 w={{c1_w}} l={{c1_l}}
 Vca    ca   mid dc 0 ac 1
 Xca    ca   0 sky130_fd_pr__cap_mim_m3_1 w={{cab_w}} l={{cab_l}}
+Vc1x   c1x  mid dc 0 ac 1
+Xc1x   c1x  0 sky130_fd_pr__cap_mim_m3_1 w={{c1x_w}} l={{c1x_l}}
+Vcax   cax  mid dc 0 ac 1
+Xcax   cax  0 sky130_fd_pr__cap_mim_m3_1 w={{cax_w}} l={{cax_l}}
+Vcbx   cbx  mid dc 0 ac 1
+Xcbx   cbx  0 sky130_fd_pr__cap_mim_m3_1 w={{cbx_w}} l={{cbx_l}}
+
+* bandwidth gate on, plate driven, virtual ground and output at mid-supply
+Xbwon  vbench bwon vbench 0 bench_edge
+Vgate  gate mid dc 0 ac 1
+Xgate  mid  gate mid bwon vdda 0 nunrc_bw_switch
 
 * ADC load, one side driven
 Vadcp  adcp mid dc 0 ac 1
@@ -156,8 +211,12 @@ let irq = i(vrq)
 let irc = i(vrc)
 let ic1 = i(vc1)
 let ica = i(vca)
+let ic1x = i(vc1x)
+let icax = i(vcax)
+let icbx = i(vcbx)
+let igate = i(vgate)
 let iadc = i(vadcp)
-wrdata passives.txt iru irin irq irc ic1 ica iadc
+wrdata passives.txt iru irin irq irc ic1 ica ic1x icax icbx igate iadc
 {runs}
 .endc
 .end
@@ -219,11 +278,12 @@ def block_figures(folder):
     resistance = {name: positive(name, -1 / at_frequency(passives, f"i{name}", CM_HZ).real)
                   for name in ("ru", "rin", "rq", "rc")}
     capacitance = {name: positive(name, -at_frequency(passives, f"i{name}", PASSIVE_HZ).imag / omega_p)
-                   for name in ("c1", "ca")}
+                   for name in ("c1", "ca", "c1x", "cax", "cbx")}
+    gate = positive("rbw", -1 / at_frequency(passives, "igate", CM_HZ).real)
     adc = -1 / at_frequency(passives, "iadc", PASSIVE_HZ)
     return {
         "gm": gm, "gout": gout, "cout": cout, "cin": cin, "gm_phase": phase,
-        "gmc": gmc, "goc": goc, **resistance, **capacitance,
+        "gmc": gmc, "goc": goc, **resistance, **capacitance, "rbw": gate,
         "adc_r": positive("adc_r", adc.real),
         "adc_c": positive("adc_c", -1 / (omega_p * adc.imag)),
     }
@@ -245,6 +305,10 @@ def model_parameters(figures, vdd, wires):
         "rc":    figures["rc"],
         "c1":    figures["c1"],
         "cab":   figures["ca"],
+        "c1x":   figures["c1x"],
+        "cax":   figures["cax"],
+        "cbx":   figures["cbx"],
+        "rbw":   figures["rbw"],
         "adc_r": figures["adc_r"],
         "adc_c": figures["adc_c"],
         "vdd":   vdd,
@@ -274,6 +338,11 @@ def read_parameters(path):
         value = parameters[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{path}: {name} is not a finite number")
+    if "bw" in parameters:
+        try:
+            checked_bw(parameters["bw"])
+        except ModelError as problem:
+            raise ModelError(f"{path}: {problem}") from None
     return parameters
 
 
@@ -286,10 +355,12 @@ FILTER_OUTPUTS = {1: ("xdut.y1p", "xdut.y1n"),
 FILTER_STATE_FILE = "filter_op_state.txt"
 
 
-def filter_deck(env):
+def filter_deck(env, bw):
+    """AC deck of the transistor filter, BW driven to bw through the bench's edge."""
     vdd = env["vdd"]
     root = pathlib.Path.cwd()
-    return preamble(env, "model transistor filter ac") + f"""
+    bw = checked_bw(bw)
+    return preamble(env, "model transistor filter ac") + f"""{gate_include(env)}
 .include {root / 'circuits' / 'nunrc_filter.spice'}
 Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
@@ -299,8 +370,10 @@ Vcm    cm     0 {vdd / 2}
 Vsrcp  srcp cm dc 0 ac 0.5
 Vsrcn  srcn cm dc 0 ac 0.5 180
 Xsrc   srcp srcn inp inn bench_source
+Vbwsrc bwsrc  0 {vdd * bw}
+Xbw    bwsrc bw vbench 0 bench_edge
 Xibias ibias vbench 0 bench_ibias
-Xdut   inp inn outp outn ibias pd ishort vdda 0 nunrc_filter
+Xdut   inp inn outp outn ibias pd ishort bw vdda 0 nunrc_filter
 Xadc   outp outn vdda 0 bench_adc_load
 
 .control
@@ -320,12 +393,24 @@ wrdata transistor_ac.txt gdb
 # ------------------------------------------------------------------------------
 # Model decks
 # ------------------------------------------------------------------------------
+CARD_REQUIRED = ("gain", "rout", "fu", "fp2", "cin", "gmc", "goc",
+                 "rin", "ru", "rq", "rc", "c1", "cab", "cwx", "cwy", "cwout",
+                 "c1x", "cax", "cbx", "rbw", "cwcx")
+CARD_OPTIONAL = ("vlim", "rscale", "bw")
+
+
 def model_card(parameters, overrides=None):
+    # Every measured value must be given, because the module's defaults are
+    # round figures and would pass unnoticed into a corner's result.
     values = dict(parameters)
     values.update(overrides or {})
-    names = ("gain", "rout", "fu", "fp2", "cin", "gmc", "goc", "vlim",
-             "rin", "ru", "rq", "rc", "c1", "cab", "cwx", "cwy", "cwout", "rscale")
-    fields = [f"{name}={values[name]:.9g}" for name in names if name in values]
+    missing = [name for name in CARD_REQUIRED if name not in values]
+    if missing:
+        raise ModelError(f"model card has no {', '.join(missing)}")
+    if "bw" in values:
+        values["bw"] = checked_bw(values["bw"])
+    names = CARD_REQUIRED + tuple(name for name in CARD_OPTIONAL if name in values)
+    fields = [f"{name}={values[name]:.9g}" for name in names]
     lines = [".model nunrc_va nunrc_filter_model"]
     for start in range(0, len(fields), 4):
         lines.append("+ " + " ".join(fields[start:start + 4]))
@@ -418,9 +503,9 @@ def rate_sources():
             "Vsrcn  srcn cm 0")
 
 
-def rate_analysis(name):
+def rate_analysis(name, run_s=RATE_RUN_S):
     step = f"{RATE_STEP_S:g}"
-    return (f"tran {step} {RATE_RUN_S:g} 0 {step}\n"
+    return (f"tran {step} {run_s:g} 0 {step}\n"
             "let deviation = (v(outp) + v(outn))/2\n"
             f"wrdata {name}.txt deviation")
 
@@ -463,8 +548,20 @@ def growth_rate(time, deviation, floor=RATE_FLOOR_V):
     return float(math.log(floor / deviation[peak]) / (time[crossing] - time[peak]))
 
 
+def record_stretch(parameters):
+    """Largest ratio of a mode's integrating capacitor to its base one."""
+    bw = parameters.get("bw", 0)
+    base = mode_capacitances(parameters, 0)
+    mode = mode_capacitances(parameters, bw)
+    return max(mode[name] / base[name] for name in base)
+
+
 def model_rate(folder, parameters, overrides, name="rate", osdi=OSDI_PATH):
-    text = model_deck(parameters, f"model {name}", rate_sources(), rate_analysis(name),
+    # The record grows with the capacitors. At bw = 1 a 40 us record ends
+    # before the faster modes have died out, and the bound reads 2.6 % low at tt.
+    values = dict(parameters, **overrides)
+    run_s = RATE_RUN_S * record_stretch(values)
+    text = model_deck(parameters, f"model {name}", rate_sources(), rate_analysis(name, run_s),
                       overrides=dict(overrides, vlim=1e3), supply=0.0, osdi=osdi)
     run_model(folder, name, text, osdi)
     data = read_wrdata(pathlib.Path(folder) / f"{name}.txt", ("time", "deviation"), min_rows=8)

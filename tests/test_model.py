@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------------------
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from nunrc import criterion, model, nodal
+from nunrc import criterion, model, nodal, values
 from nunrc.model import ModelError
 from nunrc.waveform import read_wrdata
 
@@ -20,6 +21,7 @@ GM, GOUT, COUT, CIN, FP2 = 2.86e-3, 2.75e-6, 112e-15, 1.72e-12, 160e6
 GMC, GOC = -9.1e-6, 0.35e-6
 RU, RIN, RQ, C1, CA = 35.0e3, 34.0e3, 59.7e3, 7.27e-12, 4.26e-12
 RC = 280.0e3
+C1X, CAX, CBX, RBW = 6.46e-12, 3.61e-12, 3.93e-12, 17.1
 ADC_R, ADC_C = 640.0, 2.08e-12
 
 
@@ -42,7 +44,9 @@ def block_sweeps(folder, gout=GOUT, skip=None):
         "passives": {
             "iru": -1 / RU + zero, "irin": -1 / RIN + zero, "irq": -1 / RQ + zero,
             "irc": -1 / RC + zero,
-            "ic1": -s * C1, "ica": -s * CA, "iadc": -1 / (ADC_R + 1 / (s * ADC_C))},
+            "ic1": -s * C1, "ica": -s * CA,
+            "ic1x": -s * C1X, "icax": -s * CAX, "icbx": -s * CBX, "igate": -1 / RBW + zero,
+            "iadc": -1 / (ADC_R + 1 / (s * ADC_C))},
         "dm_input": {"iout": GM / (1 + s / (2 * np.pi * FP2)), "iout_cm": zero, "iin": -s * CIN},
         "dm_output": {"iout": -(gout + s * COUT), "iout_cm": zero, "iin": zero},
         "cm_input": {"iout": zero, "iout_cm": GMC + zero, "iin": zero},
@@ -66,6 +70,7 @@ def test_block_figures_known_op_amp(tmp_path):
     assert figures["gmc"] == pytest.approx(GMC, rel=1e-9)
     assert figures["goc"] == pytest.approx(GOC, rel=1e-9)
     for name, value in (("ru", RU), ("rin", RIN), ("rq", RQ), ("rc", RC), ("c1", C1), ("ca", CA),
+                        ("c1x", C1X), ("cax", CAX), ("cbx", CBX), ("rbw", RBW),
                         ("adc_r", ADC_R), ("adc_c", ADC_C)):
         assert figures[name] == pytest.approx(value, rel=1e-6), name
 
@@ -80,6 +85,8 @@ def test_model_parameters_from_figures(tmp_path):
     assert parameters["fp2"] == pytest.approx(FP2, rel=1e-6)
     assert parameters["gmc"] == pytest.approx(GMC) and parameters["goc"] == pytest.approx(GOC)
     assert parameters["cab"] == pytest.approx(CA)
+    assert parameters["c1x"] == pytest.approx(C1X) and parameters["rbw"] == pytest.approx(RBW)
+    assert parameters["cax"] == pytest.approx(CAX) and parameters["cbx"] == pytest.approx(CBX)
 
 
 def test_block_figures_reject_a_negative_output_conductance(tmp_path):
@@ -91,6 +98,14 @@ def test_block_figures_reject_a_negative_output_conductance(tmp_path):
 def test_block_figures_need_every_sweep(tmp_path):
     block_sweeps(tmp_path, skip="cm_output")
     with pytest.raises(ValueError):
+        model.block_figures(tmp_path)
+
+
+def test_block_figures_need_the_added_capacitors(tmp_path):
+    block_sweeps(tmp_path)
+    path = tmp_path / "passives.txt"
+    path.write_text(path.read_text().replace("icbx", "icbz"))
+    with pytest.raises(ModelError):
         model.block_figures(tmp_path)
 
 
@@ -121,7 +136,17 @@ def test_second_pole_from_phase():
 # Netlist wire estimates and parameter files
 # ------------------------------------------------------------------------------
 def test_wire_estimates_of_the_filter():
-    assert model.wire_capacitances() == pytest.approx({"cwx": 20e-15, "cwy": 40e-15, "cwout": 60e-15})
+    assert model.wire_capacitances() == pytest.approx(
+        {"cwx": 20e-15, "cwy": 40e-15, "cwout": 60e-15, "cwcx": 10e-15})
+
+
+def test_wire_estimates_of_the_added_plates(tmp_path):
+    text = model.FILTER_PATH.read_text()
+    for node in model.WIRE_GROUPS["cwcx"]:
+        text = re.sub(rf"^(cw\w+\s+{node}\s+VSSA\s+)[0-9.]+f", r"\g<1>12f", text,
+                      flags=re.IGNORECASE | re.MULTILINE)
+    (tmp_path / "filter.spice").write_text(text)
+    assert model.wire_capacitances(tmp_path / "filter.spice")["cwcx"] == pytest.approx(12e-15)
 
 
 def test_wire_estimates_must_agree(tmp_path):
@@ -160,12 +185,113 @@ def test_parameters_reject_bad_values(tmp_path, name, value):
         model.read_parameters(tmp_path / "bad.json")
 
 
+@pytest.mark.parametrize("value", [2, True, "1"])
+def test_parameters_reject_a_bad_mode(tmp_path, value):
+    parameters = dict(json.loads(FAST.read_text()), bw=value)
+    (tmp_path / "bad.json").write_text(json.dumps(parameters))
+    with pytest.raises(ModelError):
+        model.read_parameters(tmp_path / "bad.json")
+
+
 def test_parameters_reject_garbled_file(tmp_path):
     (tmp_path / "bad.json").write_text('{"gain": 600,')
     with pytest.raises(ModelError):
         model.read_parameters(tmp_path / "bad.json")
     with pytest.raises(ModelError):
         model.read_parameters(tmp_path / "missing.json")
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth mode
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("environ, bw", [({}, 0), ({"SIGNOFF_BW": "0"}, 0),
+                                         ({"SIGNOFF_BW": "1"}, 1), ({"SIGNOFF_BW": "1.0"}, 1)])
+def test_corner_bw(environ, bw):
+    assert model.corner_bw(environ) == bw
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "high", ""])
+def test_corner_bw_rejects_other_values(text):
+    with pytest.raises(ModelError):
+        model.corner_bw({"SIGNOFF_BW": text})
+
+
+def test_mode_capacitances():
+    parameters = {"c1": C1, "cab": CA, "c1x": C1X, "cax": CAX, "cbx": CBX}
+    assert model.mode_capacitances(parameters, 0) == pytest.approx({"c1": C1, "ca": CA, "cb": CA})
+    assert model.mode_capacitances(parameters, 1) == pytest.approx(
+        {"c1": C1 + C1X, "ca": CA + CAX, "cb": CA + CBX})
+    with pytest.raises(ModelError):
+        model.mode_capacitances(parameters, 2)
+    with pytest.raises(KeyError):
+        model.mode_capacitances({"c1": C1, "cab": CA}, 1)
+
+
+def bench_env(tmp_path, cells=("nunrc_ota", "nunrc_bias")):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
+    return {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": netlist, "vdd": 1.8}
+
+
+@pytest.mark.parametrize("bw, level", [(0, "0.0"), (1, "1.8")])
+def test_filter_deck_drives_bw(tmp_path, bw, level):
+    lines = model.filter_deck(bench_env(tmp_path), bw).splitlines()
+    assert f"Vbwsrc bwsrc  0 {level}" in lines
+    assert "Xbw    bwsrc bw vbench 0 bench_edge" in lines
+    dut = next(line for line in lines if line.startswith("Xdut"))
+    assert dut.split()[7:10] == ["ishort", "bw", "vdda"]
+    assert any(line.endswith("nunrc_bw_switch.spice") for line in lines)
+
+
+def test_filter_deck_takes_the_gate_from_signoff(tmp_path):
+    env = bench_env(tmp_path, cells=("nunrc_ota", "nunrc_bias", "nunrc_bw_switch"))
+    assert "nunrc_bw_switch.spice" not in model.filter_deck(env, 1)
+
+
+@pytest.mark.parametrize("bw", [2, True, 0.5])
+def test_filter_deck_rejects_other_modes(tmp_path, bw):
+    with pytest.raises(ModelError):
+        model.filter_deck(bench_env(tmp_path), bw)
+
+
+def test_block_deck_sizes_the_added_capacitors_from_the_values_file(tmp_path):
+    deck = model.block_deck(bench_env(tmp_path))
+    sizes = re.findall(r"^(Xc\w+)\s+\w+\s+0 sky130_fd_pr__cap_mim_m3_1 w=\{(\w+)\} l=\{(\w+)\}$",
+                       deck, flags=re.MULTILINE)
+    assert {name.lower(): (width, length) for name, width, length in sizes} == {
+        "xc1": ("c1_w", "c1_l"), "xca": ("cab_w", "cab_l"), "xc1x": ("c1x_w", "c1x_l"),
+        "xcax": ("cax_w", "cax_l"), "xcbx": ("cbx_w", "cbx_l")}
+    known = values.read_values()
+    assert all(name in known for _, width, length in sizes for name in (width, length))
+    assert "Xgate  mid  gate mid bwon vdda 0 nunrc_bw_switch" in deck.splitlines()
+
+
+@pytest.mark.parametrize("bw, field", [(0, "bw=0"), (1, "bw=1"), (1.0, "bw=1")])
+def test_model_card_sets_the_mode(bw, field):
+    card = model.model_card(dict(model.read_parameters(FAST), bw=bw))
+    assert field in card.split()
+    assert all(f"{name}=" in card for name in ("c1x", "cax", "cbx", "rbw", "cwcx"))
+
+
+def test_model_card_leaves_the_mode_to_the_module():
+    parameters = model.read_parameters(FAST)
+    del parameters["bw"]
+    fields = model.model_card(parameters).split()
+    assert not any(field.startswith("bw=") for field in fields)
+
+
+@pytest.mark.parametrize("name", ["c1x", "cax", "cbx", "rbw", "cwcx", "c1"])
+def test_model_card_needs_every_measured_value(name):
+    parameters = model.read_parameters(FAST)
+    del parameters[name]
+    with pytest.raises(ModelError):
+        model.model_card(parameters)
+
+
+@pytest.mark.parametrize("bw", [2, True, "1", 0.5])
+def test_model_card_rejects_other_modes(bw):
+    with pytest.raises(ModelError):
+        model.model_card(model.read_parameters(FAST), overrides={"bw": bw})
 
 
 # ------------------------------------------------------------------------------
@@ -247,26 +373,80 @@ def test_first_unstable_scale_rejects_an_unstable_start():
 # Compiled model
 # ------------------------------------------------------------------------------
 def bare(parameters):
-    # no wiring, ADC switch or source split, as the nodal model has none
-    return dict(parameters, cwx=0.0, cwy=0.0, cwout=0.0, adc_r=1e-3,
+    # no wiring, ADC switch, gate resistance or source split, as the nodal model has none
+    return dict(parameters, cwx=0.0, cwy=0.0, cwout=0.0, cwcx=0.0, rbw=0.0, adc_r=1e-3,
                 rin=parameters["ru"] - model.SOURCE_OHM)
 
 
-def test_compiled_model_matches_nodal_model(tmp_path):
-    parameters = bare(model.read_parameters(FAST))
-    model.model_response(tmp_path, parameters, name="nodal_check")
-    data = read_wrdata(tmp_path / "nodal_check.txt", ("frequency", "gdb"))
+def nodal_gain_db(frequency, parameters, bw):
     gm = parameters["gain"] / parameters["rout"]
     opamp = nodal.OpAmp.transconductor(
         gm, parameters["rout"], second_pole_hz=parameters["fp2"],
         input_capacitance=parameters["cin"],
         output_capacitance=gm / (2 * math.pi * parameters["fu"]))
-    expected = nodal.gain_db(data["frequency"], opamps=(opamp,) * 3,
-                             unit_resistance=parameters["ru"], c1=parameters["c1"],
-                             ca=parameters["cab"], cb=parameters["cab"],
-                             q=parameters["rq"] / parameters["ru"], adc_load=parameters["adc_c"],
-                             pair=parameters["rc"] / parameters["ru"])
+    return nodal.gain_db(frequency, opamps=(opamp,) * 3, unit_resistance=parameters["ru"],
+                         **model.mode_capacitances(parameters, bw),
+                         q=parameters["rq"] / parameters["ru"], adc_load=parameters["adc_c"],
+                         pair=parameters["rc"] / parameters["ru"])
+
+
+@pytest.mark.parametrize("bw", [0, 1])
+def test_compiled_model_matches_nodal_model(tmp_path, bw):
+    # Unequal added capacitors, so that a swapped or missing one shows.
+    parameters = dict(bare(model.read_parameters(FAST)), bw=bw)
+    parameters.update(c1x=0.9 * parameters["c1"], cax=0.7 * parameters["cab"],
+                      cbx=1.2 * parameters["cab"])
+    model.model_response(tmp_path, parameters, name="nodal_check")
+    data = read_wrdata(tmp_path / "nodal_check.txt", ("frequency", "gdb"))
+    expected = nodal_gain_db(data["frequency"], parameters, bw)
     assert np.max(np.abs(data["gdb"] - expected)) < 1e-3
+
+
+def test_compiled_model_halves_the_edge(tmp_path):
+    # With near-ideal op-amps and every added capacitor equal to its base one,
+    # every pole of the filter halves at bw = 1.
+    parameters = dict(bare(model.read_parameters(FAST)), gain=1e7, fu=1e13, fp2=1e13,
+                      cin=0.0, adc_c=1e-18)
+    parameters.update(c1x=parameters["c1"], cax=parameters["cab"], cbx=parameters["cab"])
+    low = model.model_response(tmp_path, dict(parameters, bw=0), name="edge_bw0")
+    high = model.model_response(tmp_path, dict(parameters, bw=1), name="edge_bw1")
+    assert high.edge_hz == pytest.approx(low.edge_hz / 2, rel=1e-3)
+    assert high.ripple_db == pytest.approx(low.ripple_db, abs=1e-3)
+
+
+def test_compiled_model_gate_is_in_series(tmp_path):
+    # An open gate leaves the bw = 0 response. The fast corner's gate of tens
+    # of ohms moves the edge by under 0.2 %, and 2 kOhm by several percent.
+    parameters = model.read_parameters(FAST)
+    low = model.model_response(tmp_path, dict(parameters, bw=0), name="gate_bw0")
+    model.model_response(tmp_path, dict(parameters, bw=1, rbw=1e12), name="gate_open")
+    reference = read_wrdata(tmp_path / "gate_bw0.txt", ("frequency", "gdb"))
+    opened = read_wrdata(tmp_path / "gate_open.txt", ("frequency", "gdb"))
+    assert np.max(np.abs(opened["gdb"] - reference["gdb"])) < 1e-3
+
+    shorted = model.model_response(tmp_path, dict(parameters, bw=1, rbw=0.0), name="gate_short")
+    closed = model.model_response(tmp_path, dict(parameters, bw=1), name="gate_closed")
+    resistive = model.model_response(tmp_path, dict(parameters, bw=1, rbw=2e3), name="gate_2k")
+    assert closed.edge_hz == pytest.approx(shorted.edge_hz, rel=2e-3)
+    assert resistive.edge_hz < 0.95 * shorted.edge_hz
+    assert closed.edge_hz < 0.6 * low.edge_hz
+
+
+@pytest.mark.parametrize("bw", [2, -1, 0.5, True])
+def test_compiled_model_rejects_another_mode(tmp_path, bw):
+    with pytest.raises(ModelError):
+        model.model_response(tmp_path, dict(model.read_parameters(FAST), bw=bw))
+
+
+def test_compiled_model_range_of_bw(tmp_path):
+    # The module's own range stops a card that bypasses model_card.
+    parameters = dict(model.read_parameters(FAST), bw=1)
+    text = model.model_deck(parameters, "model bad mode", model.ac_sources(parameters["vdd"]),
+                            model.ac_analysis("bad_mode"))
+    text, count = re.subn(r"\bbw=1\b", "bw=2", text)
+    assert count == 1
+    with pytest.raises(model.BenchError):
+        model.run_model(tmp_path, "bad_mode", text)
 
 
 def test_compiled_model_bound_matches_criterion(tmp_path):
@@ -282,3 +462,11 @@ def test_compiled_model_bound_matches_criterion(tmp_path):
     assert bound == pytest.approx(reference, rel=5e-3)
     doubled = model.largest_stable_r(tmp_path, parameters, gmc=2 * parameters["gmc"])
     assert doubled < 0.6 * bound
+
+
+def test_compiled_model_bound_holds_in_either_mode(tmp_path):
+    # The boundary pole crosses at s = 0, where no capacitor counts.
+    parameters = model.read_parameters(FAST)
+    low = model.largest_stable_r(tmp_path, dict(parameters, bw=0))
+    high = model.largest_stable_r(tmp_path, dict(parameters, bw=1))
+    assert high == pytest.approx(low, rel=1e-3)
