@@ -267,3 +267,48 @@ and -71.1 mV at slow (sigma 15.1, 16.5 and 21.3 mV). The worst of its first
 16 samples was 50.8 mV at tt and 42.8 mV at slow, and its lowest margin
 estimate 9.70 at tt and 3.58 at slow. The CI draw is the less favourable
 of the two at tt, where the two sigmas differ by about 15 %.
+
+11. Wake-up in the 0.5 MHz mode
+===============================
+
+The rows are wakeup_time_bw1 and wakeup_time_count_26_bw1, the wake bench
+with BW high at COUNT 16 and 26, each at most 6 us from the fall of PD to
+within 1 % and 20 mV of the final output. READY rises 1.80 us after PD at
+COUNT 16 and 2.80 us at COUNT 26 at every corner, because the sequencer
+counts clock cycles, so the filter's own settling after the release must
+stay within 4.2 us and 3.2 us. The sequencer is unchanged. Each attempt
+below is one ``signoff sim signoff/nunrc.toml wake --at bw=1`` run with
+the core extracted and the switch cells from their netlists, on the
+working tree of the change that adds the mode, with the added capacitors
+at 0.984 of their base capacitors unless the attempt says otherwise.
+
+#. The design as planned, the added capacitors switched in at the
+   release: 5.67 and 6.69 us at tt (edge 0.485 MHz) and 6.53 and 7.44 us
+   at slow (edge 0.400 MHz). The filter takes 3.87 us after the release at
+   tt and 4.73 us at slow, as the ideal prototype's 1 % step settling
+   (4.61 us at a 0.40 MHz edge) predicts.
+#. The edge placed higher in its window, the added capacitors at 0.9 of
+   their base capacitors (a scratch copy of the tree, slow only): edge
+   0.418 MHz, 6.33 and 7.29 us. The settling follows the edge, so 6 us at
+   COUNT 16 needs about 0.45 MHz at slow, and the cube's spread of 1.9 to
+   1 in edge then puts its top corner near 0.75 MHz, outside the window.
+   Not kept.
+#. A faster settling path, in which the filter settles at 1 MHz and the
+   added capacitors join later with their charge already matched (a
+   scratch copy, slow only). While BW is low each added plate was held at
+   an ideal VDDA/2 source in place of the op-amp output, so every added
+   capacitor carries the same differential voltage as its base capacitor,
+   and the bench raised BW 2.2 us after the release: 5.44 and 6.48 us. The
+   join still costs 1.4 us of settling, from the virtual grounds' common
+   mode and the gates' charge, and it moved the bias replica by more than
+   10 mV at the join. It needs a delay of about 2.2 us after the release
+   inside the macro, because READY rises on the release, a reference for
+   the plates, and a design review as a change of topology. Even as run
+   it misses at COUNT 26. Not kept.
+
+On the planned topology both rows are set by the spread of the edge. At
+COUNT 26 the slow corner would need an edge near 0.59 MHz, whose cube
+spread reaches about 1.1 MHz. The final added capacitors, which lift the
+pair's Q by 2 % (``doc/failure_added_capacitor_ratio.rst``), give 5.80 and
+6.82 us at tt in the same bench with every cell drawn. Both rows stay in
+signoff/pending.

@@ -75,6 +75,7 @@ IBIAS         input      10 uA sunk by the macro from a PMOS mirror
 PD            input      power-down, active high, asynchronous
 CLK           input      sequencer clock, 10 MHz nominal
 COUNT[4:0]    input      clock cycles of integrator short after PD falls
+BW            input      bandwidth, low for 1 MHz and high for 0.5 MHz
 READY         output     high once the integrators are released
 ============  =========  ====================================================
 
@@ -108,14 +109,13 @@ COUNT                  13 to 26 at 10 MHz          see section 13
 The table below gives every row of the specification and every project
 row, with its value at each corner, from one whole sign-off run. Rows with
 mismatch samples give the range of their samples or, for a 3-sigma row,
-the mean less and plus three sigma. "core extracted" means that the
-op-amps and the bias block are simulated extracted from their drawn layout
-(capacitance only), while the transmission gates, the filter's resistors,
-capacitors and wiring and the sequencer's kit cells are simulated from
-their netlists with junction areas and estimated wire loads. Because the
-transmission gate is not drawn, the sign-off report prints these rows as
-met "on the schematic". "model vs. core extracted" compares the Verilog-A
-model with that transistor filter.
+the mean less and plus three sigma. Rows ending in _bw1 are taken with BW
+high. "cells extracted" means that the op-amps, the bias block and both
+switch cells are simulated extracted from their drawn layout (capacitance
+only), while the filter's resistors, capacitors and wiring and the
+sequencer's kit cells are simulated from their netlists with junction
+areas and estimated wire loads. "model vs. cells extracted" compares the
+Verilog-A model with that transistor filter.
 
 .. begin generated specification table
 
@@ -527,34 +527,43 @@ edge of PD (section 4.2).
 12. Layout and area
 ===================
 
-The op-amp and the bias block are drawn by one klayout.db script, pass the
-kit's KLayout DRC deck and Magic's rules with no error, and match their
-schematics in LVS. The sequencer is placed and routed by the stock flow.
-The areas are listed below.
+The op-amp, the bias block and both switch cells are drawn by klayout.db
+scripts, pass the kit's KLayout DRC deck and Magic's rules with no error,
+and match their schematics in LVS. The sequencer is placed and routed by
+the stock flow. The areas are listed below.
 
-==========  ===============================  ===========  ==================
-Block       Size                             Area         Source
-==========  ===============================  ===========  ==================
-nunrc_ota   168.8 x 281.5 um                 47,510 um2   drawn, three used
-nunrc_bias  174.8 x 630.1 um                 110,110 um2  drawn
-nunrc_wake  46.53 x 46.53 um die             2,165 um2    routed by the flow
-==========  ===============================  ===========  ==================
+===============  ====================  ===========  ==================
+Block            Size                  Area         Source
+===============  ====================  ===========  ==================
+nunrc_ota        168.8 x 281.5 um      47,510 um2   drawn, three used
+nunrc_bias       174.8 x 630.1 um      110,110 um2  drawn
+nunrc_switch     31.34 x 48.37 um      1,516 um2    drawn, six used
+nunrc_bw_switch  24.66 x 56.48 um      1,393 um2    drawn, six used
+nunrc_wake       46.53 x 46.53 um die  2,165 um2    routed by the flow
+===============  ====================  ===========  ==================
 
-The three op-amps and the bias block cover 252,640 um2 before the
-filter's passives and wiring. The capacitor plates alone add 15,700 um2
-(two C1 and four of CA and CB), and the twelve filter resistors about
-680 um2 of poly.
+The three op-amps, the bias block and the twelve switch cells cover
+270,100 um2 before the filter's passives and wiring. The capacitor plates
+alone add 15,500 um2 (two C1 and four of CA and CB) and the added
+capacitors of the 0.5 MHz mode 15,800 um2, and the twelve filter resistors
+about 680 um2 of poly.
 
 The input pairs of the op-amp and of the replica are drawn as common
 centroids in two rows, each in its own p-well over deep n-well with its
 body on its tail. The folding sources and sinks are interdigitated with
-end dummies. The transmission gates, the filter's resistors and capacitors
-and the wiring between the blocks are not drawn, and the filter is
-simulated with them as netlists. The two drawn cells are shown below.
+end dummies. The series NMOS of each bandwidth switch sits in its own
+p-well over deep n-well, and every series NMOS is drawn in fingers of
+10 um. The filter's resistors and capacitors and the wiring between the
+blocks are not drawn yet, and the filter is simulated with them as
+netlists. The four drawn cells are shown below.
 
 .. image:: nunrc_ota_layout.png
 
 .. image:: nunrc_bias_layout.png
+
+.. image:: nunrc_switch_layout.png
+
+.. image:: nunrc_bw_switch_layout.png
 
 13. Application notes
 =====================

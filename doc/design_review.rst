@@ -338,6 +338,40 @@ numpy filter model.
      - major
      - The settle test only ends the run; the margin row judges stability.
      - cm_stability_margin_mismatch; ``tests/test_decay.py``.
+   * - M3
+     - Equal added capacitors put the 0.5 MHz edge below its window at ff,
+       1.98 V, 125 C, passives high (0.336 to 0.340 MHz against 0.35 MHz).
+     - major
+     - The added capacitors are sized on the transistor filter over the
+       cube and checked against the model fed with each corner's op-amp
+       figures. The plan's 0.9 did not hold, and the final sizes also lift
+       the pair's Q by 2 % to keep 30 dB at 2 MHz
+       (``doc/failure_added_capacitor_ratio.rst``).
+     - passband_edge_bw1 and stopband_2mhz_bw1 at every corner,
+       cube_passband_edge_bw1 and cube_stopband_2mhz_bw1 at the 16 cube
+       corners, model_edge_agreement_bw1.
+   * - M4
+     - A plain series gate of 173 um NMOS and PMOS measures 13.5 kOhm at
+       slow with the virtual ground at 0.91 V, which moves CB's zero to
+       8.7 MHz.
+     - major
+     - The series NMOS sits in its own p-well over deep n-well with its
+       body switched to the virtual ground while BW is high and to VSSA
+       while it is low, and it is sized at VDDA/2 + 0.1 V
+       (``doc/notes_nunrc_bw_switch.rst``).
+     - bw_switch_on_resistance on the drawn cell at tt, slow and fast
+       (``signoff/nunrc_switch.toml``), with DRC and LVS of the cell.
+   * - M5
+     - Mode rows with 10 us and 100 kHz would ease the binding wake-up and
+       THD rows.
+     - major
+     - Every row of the specification is judged with BW high under its own
+       limit, and only the edge window is halved. The wake-up rows of the
+       mode stay open with three recorded attempts
+       (``doc/attempts.rst`` section 11).
+     - the rows ending in _bw1 and bw_change_recovery at every corner,
+       wakeup_time_bw1 and wakeup_time_count_26_bw1 in
+       ``signoff/pending``.
    * - M6
      - cm_hold releases INT_SHORT from a bench source, not the sequencer.
      - minor

@@ -16,9 +16,14 @@ from nunrc.waveform import WaveformError, read_wrdata
 
 CORNERS    = ("tt", "slow", "fast")
 COLOURS    = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-EDGE_LIMIT = (0.7, 1.35)           # MHz, 0.5 dB edge window
 SIZE       = (6.4, 4.0)            # inches
 DPI        = 100
+
+# run-folder suffix, name, line style and 0.5 dB edge window in MHz
+MODES = (
+    ("",         "1 MHz",   "-",  (0.7, 1.35)),
+    ("_bw_1.0",  "0.5 MHz", "--", (0.35, 0.675)),
+)
 
 
 def corner_record(spec_dir, bench, corner, columns):
@@ -31,30 +36,31 @@ def corner_record(spec_dir, bench, corner, columns):
 # ------------------------------------------------------------------------------
 def frequency_response(spec_dir, output, label):
     figure, (whole, passband) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
-    for corner in CORNERS:
-        data = corner_record(spec_dir, "ac", corner, ("frequency", "gdb"))
-        frequency, gain = data["frequency"], data["gdb"]
-        edge = response.passband_edge(frequency, gain) / 1e6
-        name = f"{corner}, edge {edge:.3f} MHz"
-        whole.semilogx(frequency / 1e6, gain, color=COLOURS[corner], label=name)
-        passband.plot(frequency / 1e6, gain, color=COLOURS[corner])
+    for suffix, mode, style, window in MODES:
+        for corner in CORNERS:
+            data = corner_record(spec_dir, "ac", corner + suffix, ("frequency", "gdb"))
+            frequency, gain = data["frequency"], data["gdb"]
+            edge = response.passband_edge(frequency, gain) / 1e6
+            name = f"{mode}, {corner}, edge {edge:.3f} MHz"
+            whole.semilogx(frequency / 1e6, gain, color=COLOURS[corner], linestyle=style, label=name)
+            passband.plot(frequency / 1e6, gain, color=COLOURS[corner], linestyle=style)
+        for limit in window:
+            passband.axvline(limit, color="grey", linestyle=":")
 
     whole.set_xlim(0.01, 10)
     whole.set_ylim(-60, 5)
     whole.set_xlabel("frequency (MHz)")
     whole.set_ylabel("gain (dB)")
     whole.grid(True, which="both", alpha=0.3)
-    whole.legend(fontsize=7, loc="lower left")
+    whole.legend(fontsize=6, loc="lower left")
 
     passband.set_xlim(0, 1.6)
     passband.set_ylim(-3, 1)
-    for limit in EDGE_LIMIT:
-        passband.axvline(limit, color="grey", linestyle=":")
     passband.set_xlabel("frequency (MHz)")
     passband.grid(True, alpha=0.3)
-    passband.set_title("passband, edge window dotted", fontsize=8)
+    passband.set_title("passband, edge windows dotted", fontsize=8)
 
-    figure.suptitle(f"Frequency response, {label}", fontsize=9)
+    figure.suptitle(f"Frequency response, BW low (solid) and high (dashed), {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -14,12 +14,12 @@ END     = ".. end generated specification table"
 
 # where a figure, or else its bench's figures, come from
 SOURCES = {
-    "model":                     "model vs. core extracted",
+    "model":                     "model vs. cells extracted",
     "sequencer.failures":        "RTL and cells in Icarus",
     "sequencer.unknown_outputs": "RTL in Icarus",
     "flow":                      "OpenROAD flow",
 }
-DEFAULT_SOURCE = "core extracted"
+DEFAULT_SOURCE = "cells extracted"
 STATUS = {"pass": "met", "fail": "missed"}
 
 

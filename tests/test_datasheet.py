@@ -71,7 +71,7 @@ def test_table_values_and_sources(tmp_path):
     lines = table_lines(sheet)
     assert lines["edge"][1:8] == ["0.7", "to", "1.35", "MHz", "0.97", "0.8", "1.19"]
     assert lines["edge"][8] == "met"
-    assert " ".join(lines["agreement"][3:]) == "1.2 missed model vs. core extracted"
+    assert " ".join(lines["agreement"][3:]) == "1.2 missed model vs. cells extracted"
     text = sheet.read_text()
     assert text.startswith("Intro") and text.rstrip().endswith("Tail")
     assert "old" not in text and "run x" in text
@@ -122,3 +122,26 @@ def test_plots_need_every_corner(tmp_path):
         write_wrdata(folder / "ac.txt", {"frequency": frequency, "gdb": gain})
     assert datasheet_plots.main([str(tmp_path), str(tmp_path), "--label", "run"]) == 1
     assert not (tmp_path / "frequency_response.png").exists()
+
+
+def test_plots_need_both_modes(tmp_path):
+    frequency = np.geomspace(1e4, 1e7, 50)
+    gain = -10 * np.log10(1 + (frequency / 1e6) ** 6)
+    for corner in ("tt", "slow", "fast"):
+        folder = tmp_path / "ac" / corner
+        folder.mkdir(parents=True)
+        write_wrdata(folder / "ac.txt", {"frequency": frequency, "gdb": gain})
+    assert datasheet_plots.main([str(tmp_path), str(tmp_path), "--label", "run"]) == 1
+    assert not (tmp_path / "frequency_response.png").exists()
+
+
+def test_frequency_response_of_both_modes(tmp_path):
+    frequency = np.geomspace(1e4, 1e7, 200)
+    for suffix, edge in (("", 1e6), ("_bw_1.0", 0.5e6)):
+        gain = -10 * np.log10(1 + (frequency / edge) ** 6)
+        for corner in ("tt", "slow", "fast"):
+            folder = tmp_path / "ac" / (corner + suffix)
+            folder.mkdir(parents=True)
+            write_wrdata(folder / "ac.txt", {"frequency": frequency, "gdb": gain})
+    datasheet_plots.frequency_response(tmp_path, tmp_path / "response.png", "run")
+    assert (tmp_path / "response.png").stat().st_size > 0

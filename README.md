@@ -59,6 +59,7 @@ The macro's pins are listed below. Digital pins are 1.8 V CMOS on VDDA.
 | PD | input | power-down, active high, asynchronous; must be high while VDDA ramps up and until IBIAS flows, because the sequencer has no power-on reset |
 | CLK | input | sequencer clock, 10 MHz |
 | COUNT[4:0] | input | cycles of short after PD falls, 13 to 26 at 10 MHz, static while PD is low |
+| BW | input | bandwidth: low for the 1 MHz edge, high for 0.5 MHz; static while PD is low |
 | READY | output | high once the integrators are released |
 
 ## 3. Use
