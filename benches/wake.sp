@@ -14,12 +14,12 @@ Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
 
 * PD and CLK with real edges
-* CLK stops after 60 cycles (6 us), past the 34 edges after the PD fall that
-* the longest count (COUNT 0) needs. Each clock edge forces short time steps
-* over the whole netlist, and the sequencer gates its own clock once READY is
-* high.
+* CLK stops three cycles after READY rises (20 before the PD fall, two
+* for the synchroniser and COUNT, with 0 meaning 32). Each clock edge forces
+* short time steps over the whole netlist, and the sequencer gates its own
+* clock once READY is high, so later edges only cost time.
 Vpdsrc  pdsrc  0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
-Vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n 60)
+Vclksrc clksrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n {26 + count + 32*(count < 1)})
 Xpd     pdsrc  pd  vbench 0 bench_edge
 Xclk    clksrc clk vbench 0 bench_edge
 
@@ -65,6 +65,7 @@ Xsrc  srcp srcn inp inn bench_source
 
 * BW, low unless a row sets it
 .param bw = 0
+.csparam t_stop = {12u + bw*(2u + 0.2u*max(count - 16, 0))}
 Vbwsrc bwsrc 0 {vdd*bw}
 Xbw    bwsrc bw vbench 0 bench_edge
 
@@ -78,8 +79,11 @@ set wr_vecnames
 option numdgt=7
 save v(pd) v(int_short) v(ready) v(outp) v(outn) v(xdut.xbias.rout) i(vdd)
 * A 10 ns step limit in place of the default 2 ns cut the run at tt by a fifth
-* and moved no figure by more than 1 ns.
-tran 2n 12u 0 10n
+* and moved no figure by more than 1 ns. With BW high the record runs 2 us
+* longer, and 4 us at COUNT 26, because the final value is averaged over its
+* last 0.5 us and at slow the output still rings there after 12 us. At slow
+* and COUNT 26 a 12 us record read 8.57 us against 7.63 us from 16 us.
+tran 2n $&t_stop 0 10n
 
 * release to READY
 let half = vecmax(v(pd))/2

@@ -25,8 +25,10 @@ sets the PMOS folding current of all three op-amps and holds their outputs
 at mid-supply. A3, the only op-amp without a resistor from its output to
 its own input, has four resistors RC from each output to both of its
 inputs. Their currents cancel at each virtual ground in differential mode,
-and in common mode they hold A3's output through its own Gmc. Transmission gates short the integrating capacitors after a
-power-down release until the wake sequencer releases them.
+and in common mode they hold A3's output through its own Gmc. Transmission
+gates short the integrating capacitors after a power-down release until the
+wake sequencer releases them. The BW pin halves the edge to 0.5 MHz by
+joining an added capacitor beside each integrating capacitor (section 6.3).
 
 .. code-block:: text
 
@@ -47,17 +49,21 @@ power-down release until the wake sequencer releases them.
 The filter values are listed below. RU is a res_high_po of 0.69 um width,
 and the capacitors are single cap_mim_m3_1 rectangles.
 
-=======  ==================================  =====================
-Stage    Element                             Nominal value
-=======  ==================================  =====================
-A1       RIN (plus the 1 kOhm source), RF    RU = 35.0 kOhm at tt
-A1       C1                                  60 x 59.71 um, 7.17 pF
-A2       R1, R4 (crossed from A3)            RU
-A2       RQ                                  1.706 RU
-A3       R3                                  RU
-A3       RC, four, output to both inputs     8 RU
-A2, A3   CA, CB                              46 x 45.55 um, 4.19 pF
-=======  ==================================  =====================
+=====  ================================  ======================
+Stage  Element                           Nominal value
+=====  ================================  ======================
+A1     RIN (plus the 1 kOhm source), RF  RU = 35.0 kOhm at tt
+A1     C1                                60 x 59.56 um, 7.15 pF
+A1     C1X, with BW high                 60 x 60.53 um, 7.26 pF
+A2     R1, R4 (crossed from A3)          RU
+A2     RQ                                1.706 RU
+A2     CA                                46 x 45.44 um, 4.18 pF
+A2     CAX, with BW high                 46 x 48.01 um, 4.42 pF
+A3     R3                                RU
+A3     RC, four, output to both inputs   8 RU
+A3     CB                                46 x 45.44 um, 4.18 pF
+A3     CBX, with BW high                 46 x 44.38 um, 4.08 pF
+=====  ================================  ======================
 
 2. Pins
 =======
@@ -257,9 +263,9 @@ the differential and common-mode output at each corner. While the bias
 starts, the output common mode rises towards VDDA for about 0.5 us with the
 integrators still shorted, and it is back at VDDA/2 more than 1 us before
 the release. PD is high before 2 us, and INT_SHORT rises at 1 ns, where the
-bench gives the co-simulated sequencer its power-up edge. CLK stops after 60
-cycles, past the longest count, because the sequencer gates its own clock
-once READY is high.
+bench gives the co-simulated sequencer its power-up edge. CLK stops three
+cycles after READY rises, because the sequencer gates its own clock once
+READY is high.
 
 .. image:: wake_up.png
 

@@ -34,8 +34,7 @@ RUN_LIMIT_S      = 600e-6    # longest transient the bench will start
 INPUT_DIFF_V     = 0.4       # inside run only
 SETTLED_V        = 5e-3      # outside run, largest movement of A3's common mode
 SETTLED_CONSTANTS = 2        # over the last this many growth time constants
-BENCH_CELLS      = ("nunrc_ota", "nunrc_bias")
-SCHEMATIC_CELLS  = ("nunrc_switch",)
+BENCH_CELLS      = ("nunrc_ota", "nunrc_bias", "nunrc_switch", "nunrc_bw_switch")
 
 
 class BenchError(RuntimeError):
@@ -72,15 +71,12 @@ def preamble(env, title):
     root = pathlib.Path.cwd()
     lines = [title, f".include {env['header']}", f".include {env['netlist']}"]
 
-    # The bench's own cells must come from signoff, so that a drawn cell is
-    # simulated extracted. Only the cells that stay schematic are added here.
+    # The cells must come from signoff, so that every drawn cell is simulated
+    # extracted.
     defined = subcircuits(env["netlist"])
     missing = [cell for cell in BENCH_CELLS if cell not in defined]
     if missing:
         raise BenchError(f"{env['netlist']} holds no {', '.join(missing)}")
-    for cell in SCHEMATIC_CELLS:
-        if cell not in defined:
-            lines.append(f".include {root / 'circuits' / (cell + '.spice')}")
     lines.append(f".include {root / 'circuits' / 'nunrc_values.spice'}")
     lines.append(f".include {root / 'benches' / 'nunrc_bench.spice'}")
     lines.append(".option num_threads=1 reltol=1e-4")

@@ -11,14 +11,12 @@ import numpy as np
 from scipy.optimize import brentq
 
 from nunrc import op_state, response
-from nunrc.criterion_bench import (SCHEMATIC_CELLS, BenchError, preamble, run_ngspice,
-                                   subcircuits)
+from nunrc.criterion_bench import BenchError, preamble, run_ngspice, subcircuits
 from nunrc.waveform import read_wrdata
 
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
 OSDI_PATH   = ROOT / "build" / "model" / "nunrc_filter.osdi"
 FILTER_PATH = ROOT / "circuits" / "nunrc_filter.spice"
-GATE_CELL   = "nunrc_bw_switch"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -83,13 +81,6 @@ def mode_capacitances(parameters, bw):
             "cb": parameters["cab"] + bw * parameters["cbx"]}
 
 
-def gate_include(env):
-    """Include line of the bandwidth gate, which stays schematic, unless signoff gives it."""
-    if GATE_CELL in subcircuits(env["netlist"]) or GATE_CELL in SCHEMATIC_CELLS:
-        return ""
-    return f".include {ROOT / 'circuits' / (GATE_CELL + '.spice')}"
-
-
 # ------------------------------------------------------------------------------
 # Wire estimates of the filter netlist
 # ------------------------------------------------------------------------------
@@ -152,8 +143,7 @@ def block_deck(env):
                  "let iin = i(vinp)",
                  f"wrdata {name}.txt iout iout_cm iin"]
     runs = "\n".join(runs)
-    return preamble(env, "model block bench") + f"""{gate_include(env)}
-Vdd    vdda   0 {vdd}
+    return preamble(env, "model block bench") + f"""Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
 Vpd    pd     0 0
 Xibias ibias vbench 0 bench_ibias
@@ -360,8 +350,7 @@ def filter_deck(env, bw):
     vdd = env["vdd"]
     root = pathlib.Path.cwd()
     bw = checked_bw(bw)
-    return preamble(env, "model transistor filter ac") + f"""{gate_include(env)}
-.include {root / 'circuits' / 'nunrc_filter.spice'}
+    return preamble(env, "model transistor filter ac") + f""".include {root / 'circuits' / 'nunrc_filter.spice'}
 Vdd    vdda   0 {vdd}
 Vbench vbench 0 {vdd}
 Vpd    pd     0 0

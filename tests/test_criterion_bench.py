@@ -87,21 +87,19 @@ def test_missing_environment(monkeypatch):
         bench.environment()
 
 
-def test_preamble_adds_only_the_schematic_cells(tmp_path):
+def test_preamble_takes_every_cell_from_signoff(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt nunrc_ota a b\n.ends nunrc_ota\n"
-                       ".subckt nunrc_bias a b\n.ends nunrc_bias\n")
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in bench.BENCH_CELLS))
     env = {"header": "header.spice", "netlist": str(netlist)}
     text = bench.preamble(env, "title")
-    assert "nunrc_switch.spice" in text
-    assert "nunrc_ota.spice" not in text
-    assert "nunrc_bias.spice" not in text
+    assert not any(f"{cell}.spice" in text for cell in bench.BENCH_CELLS)
 
 
-@pytest.mark.parametrize("present", ["nunrc_ota", "nunrc_bias"])
-def test_preamble_fails_without_a_bench_cell(tmp_path, present):
+@pytest.mark.parametrize("absent", ["nunrc_ota", "nunrc_bias", "nunrc_switch", "nunrc_bw_switch"])
+def test_preamble_fails_without_a_bench_cell(tmp_path, absent):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt {present} a b\n.ends {present}\n")
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n"
+                               for cell in bench.BENCH_CELLS if cell != absent))
     env = {"header": "header.spice", "netlist": str(netlist)}
     with pytest.raises(bench.BenchError):
         bench.preamble(env, "title")

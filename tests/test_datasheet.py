@@ -113,35 +113,27 @@ def test_missing_markers_fail(tmp_path):
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
-def test_plots_need_every_corner(tmp_path):
-    frequency = np.geomspace(1e4, 1e7, 50)
-    gain = -10 * np.log10(1 + (frequency / 1e6) ** 6)
-    for corner in ("tt", "slow"):
-        folder = tmp_path / "ac" / corner
-        folder.mkdir(parents=True)
-        write_wrdata(folder / "ac.txt", {"frequency": frequency, "gdb": gain})
-    assert datasheet_plots.main([str(tmp_path), str(tmp_path), "--label", "run"]) == 1
-    assert not (tmp_path / "frequency_response.png").exists()
+def write_ac_runs(folder, corners, modes):
+    frequency = np.geomspace(1e4, 1e7, 200)
+    for suffix, edge in modes:
+        gain = -10 * np.log10(1 + (frequency / edge) ** 6)
+        for corner in corners:
+            run = folder / "ac" / (corner + suffix)
+            run.mkdir(parents=True)
+            write_wrdata(run / "ac.txt", {"frequency": frequency, "gdb": gain})
 
 
-def test_plots_need_both_modes(tmp_path):
-    frequency = np.geomspace(1e4, 1e7, 50)
-    gain = -10 * np.log10(1 + (frequency / 1e6) ** 6)
-    for corner in ("tt", "slow", "fast"):
-        folder = tmp_path / "ac" / corner
-        folder.mkdir(parents=True)
-        write_wrdata(folder / "ac.txt", {"frequency": frequency, "gdb": gain})
+@pytest.mark.parametrize("corners, modes", [
+    (("tt", "slow"), (("", 1e6), ("_bw_1.0", 0.5e6))),
+    (("tt", "slow", "fast"), (("", 1e6),)),
+])
+def test_plots_need_every_corner_and_mode(tmp_path, corners, modes):
+    write_ac_runs(tmp_path, corners, modes)
     assert datasheet_plots.main([str(tmp_path), str(tmp_path), "--label", "run"]) == 1
     assert not (tmp_path / "frequency_response.png").exists()
 
 
 def test_frequency_response_of_both_modes(tmp_path):
-    frequency = np.geomspace(1e4, 1e7, 200)
-    for suffix, edge in (("", 1e6), ("_bw_1.0", 0.5e6)):
-        gain = -10 * np.log10(1 + (frequency / edge) ** 6)
-        for corner in ("tt", "slow", "fast"):
-            folder = tmp_path / "ac" / (corner + suffix)
-            folder.mkdir(parents=True)
-            write_wrdata(folder / "ac.txt", {"frequency": frequency, "gdb": gain})
+    write_ac_runs(tmp_path, ("tt", "slow", "fast"), (("", 1e6), ("_bw_1.0", 0.5e6)))
     datasheet_plots.frequency_response(tmp_path, tmp_path / "response.png", "run")
     assert (tmp_path / "response.png").stat().st_size > 0

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from nunrc import criterion, model, nodal, values
+from nunrc.criterion_bench import BenchError
 from nunrc.model import ModelError
 from nunrc.waveform import read_wrdata
 
@@ -227,7 +228,7 @@ def test_mode_capacitances():
         model.mode_capacitances({"c1": C1, "cab": CA}, 1)
 
 
-def bench_env(tmp_path, cells=("nunrc_ota", "nunrc_bias")):
+def bench_env(tmp_path, cells=("nunrc_ota", "nunrc_bias", "nunrc_switch", "nunrc_bw_switch")):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in cells))
     return {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": netlist, "vdd": 1.8}
@@ -240,12 +241,13 @@ def test_filter_deck_drives_bw(tmp_path, bw, level):
     assert "Xbw    bwsrc bw vbench 0 bench_edge" in lines
     dut = next(line for line in lines if line.startswith("Xdut"))
     assert dut.split()[7:10] == ["ishort", "bw", "vdda"]
-    assert any(line.endswith("nunrc_bw_switch.spice") for line in lines)
+    assert not any(line.endswith("nunrc_bw_switch.spice") for line in lines)
 
 
-def test_filter_deck_takes_the_gate_from_signoff(tmp_path):
-    env = bench_env(tmp_path, cells=("nunrc_ota", "nunrc_bias", "nunrc_bw_switch"))
-    assert "nunrc_bw_switch.spice" not in model.filter_deck(env, 1)
+def test_filter_deck_needs_the_gate_from_signoff(tmp_path):
+    env = bench_env(tmp_path, cells=("nunrc_ota", "nunrc_bias", "nunrc_switch"))
+    with pytest.raises(BenchError):
+        model.filter_deck(env, 1)
 
 
 @pytest.mark.parametrize("bw", [2, True, 0.5])

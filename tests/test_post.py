@@ -299,40 +299,35 @@ def test_wake_not_settled(tmp_path, monkeypatch, capsys):
     assert code != 0 and "not settled" in error
 
 
-def test_bw_change_edges_out_of_order(tmp_path, monkeypatch, capsys):
-    columns = bw_change_columns()
+def bw_inverted(columns):
     columns["vbw"] = 1.8 - columns["vbw"]
-    write_wrdata(tmp_path / "bw_change.txt", columns)
-    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
-    assert code != 0 and not figures
-    assert "rise before it falls" in error
 
 
-def test_bw_change_missing_edge(tmp_path, monkeypatch, capsys):
-    columns = bw_change_columns()
+def bw_never_falls(columns):
     columns["vbw"] = np.where(columns["time"] < 10e-6, 0.0, 1.8)
-    write_wrdata(tmp_path / "bw_change.txt", columns)
-    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
-    assert code != 0 and not figures
-    assert "exactly once" in error
 
 
-def test_bw_change_output_still_drifting(tmp_path, monkeypatch, capsys):
-    columns = bw_change_columns()
+def output_drifts(columns):
     columns["voutd"] = columns["voutd"] + 1e4 * np.clip(columns["time"] - 20e-6, 0, None)
-    write_wrdata(tmp_path / "bw_change.txt", columns)
-    code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
-    assert code != 0 and not figures
-    assert "not settled" in error
 
 
-def test_bw_change_missing_column(tmp_path, monkeypatch, capsys):
-    columns = bw_change_columns()
+def no_ocm3(columns):
     del columns["ocm3"]
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (bw_inverted, "rise before it falls"),
+    (bw_never_falls, "exactly once"),
+    (output_drifts, "not settled"),
+    (no_ocm3, "ocm3"),
+])
+def test_bw_change_bad_record(tmp_path, monkeypatch, capsys, spoil, message):
+    columns = bw_change_columns()
+    spoil(columns)
     write_wrdata(tmp_path / "bw_change.txt", columns)
     code, figures, error = run("bw_change", tmp_path, monkeypatch, capsys)
     assert code != 0 and not figures
-    assert "ocm3" in error
+    assert message in error
 
 
 def test_cm_hold_missing_opamp(tmp_path, monkeypatch, capsys):

@@ -2,7 +2,7 @@
 
 NUNRC is a hard macro for an industrial and automotive sensor-interface chip. It is a third-order, 0.5 dB-ripple Chebyshev, fully differential active-RC low-pass filter with a 1 MHz passband edge, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 125 C). It sits ahead of the ADC and is powered down between conversion bursts.
 
-A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas biquad (A2 lossy integrator, A3 integrator, crossed feedback from A3 to A2) sets the complex pair. The three NMOS-input folded-cascode op-amps carry no common-mode feedback. Each op-amp's negative common-mode transconductance Gmc holds its output common mode through the filter's own resistors, and the resistor level is bounded by the common-mode loop-gain criterion of Stability Analysis of Fully Differential Active-RC Filters (title in translation, section 2). A3, which has no resistor from its output to its own input, gets four RC of 8 RU from each output to both of its inputs. Their currents cancel differentially and hold A3's common mode locally, which breaks the positive common-mode loop through A2 and A3. One self-feedback bias loop, a replica half-circuit with a differential-pair error amplifier, holds the outputs at mid-supply. Transmission gates short the integrating capacitors after wake-up until a SystemVerilog sequencer releases them.
+A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas biquad (A2 lossy integrator, A3 integrator, crossed feedback from A3 to A2) sets the complex pair. The three NMOS-input folded-cascode op-amps carry no common-mode feedback. Each op-amp's negative common-mode transconductance Gmc holds its output common mode through the filter's own resistors, and the resistor level is bounded by the common-mode loop-gain criterion of Stability Analysis of Fully Differential Active-RC Filters (title in translation, section 2). A3, which has no resistor from its output to its own input, gets four RC of 8 RU from each output to both of its inputs. Their currents cancel differentially and hold A3's common mode locally, which breaks the positive common-mode loop through A2 and A3. One self-feedback bias loop, a replica half-circuit with a differential-pair error amplifier, holds the outputs at mid-supply. Transmission gates short the integrating capacitors after wake-up until a SystemVerilog sequencer releases them. A BW pin selects a second, 0.5 MHz edge: a series gate on each virtual ground joins an added capacitor beside each integrating capacitor, while the resistors, and with them the common-mode criterion, stay as they are.
 
 ```
              RS 1k/side                                              ADC load
