@@ -310,7 +310,7 @@ On the planned topology both rows are set by the spread of the edge. At
 COUNT 26 the slow corner would need an edge near 0.59 MHz, whose cube
 spread reaches about 1.1 MHz. The final added capacitors, which lift the
 pair's Q by 2 % (``doc/failure_added_capacitor_ratio.rst``), give 5.80 and
-6.82 us at tt and 6.62 and 7.63 us at slow in the same bench with every
+6.80 us at tt and 6.62 and 7.63 us at slow in the same bench with every
 cell drawn. The attempts above used a 12 us record, whose last 0.5 us sets
 the final value. At slow and COUNT 26 the output still rings there, and on
 the final capacitors that record read 8.57 us against 7.63 us from a longer

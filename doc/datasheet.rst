@@ -125,93 +125,132 @@ Verilog-A model with that transistor filter.
 
 .. begin generated specification table
 
-The table was written by nunrc/datasheet_table.py from the CI run of commit 6e259f5 on 2026-12-24.
+The table was written by nunrc/datasheet_table.py from the CI run of commit 1fbffa2 on 2026-12-24.
 
-============================  ===========  ======  ===============  ===============  ======  =======  ========================
-Row                           Limit        Unit    tt               slow             fast    Status   Source
-============================  ===========  ======  ===============  ===============  ======  =======  ========================
-passband_edge                 0.7 to 1.35  MHz     0.9711           0.8001           1.181   met      core extracted
-passband_ripple               <= 0.9       dB      0.554            0.5347           0.5731  met      core extracted
-thd                           <= -50       dB      -86.06           -68.45           -83.39  met      core extracted
-cm_stability_margin           >= 1.5               11.44            5.162            18.6    met      core extracted
-wakeup_time                   <= 6         us      3.836            4.276            3.517   met      core extracted
-supply_current                <= 3.5       mA      2.173                                     met      core extracted
-powerdown_current             <= 2         uA      0.08085                                   met      core extracted
-output_noise                  <= 250       uV rms  139.4            133.1            141.5   stretch  core extracted
-powerdown_current_fast        <= 10        uA                                        2.459   stretch  core extracted
-passband_gain                 -1 to 0.5    dB      -0.5936                                   met      core extracted
-stopband_attenuation          >= 30        dB      38.93            44.17            33.57   met      core extracted
-opamp_phase_margin            >= 55        deg     58.44            56.85            60.64   met      core extracted
-bias_loop_phase_margin        >= 45        deg     71.1             87.47            56.16   met      core extracted
-bias_startup                  <= 1.5       us      0.9476           1.329            0.8886  met      core extracted
-cm_hold_inside_bound          <= 100       mV      5.953            10.65            1.509   met      core extracted
-cm_rail_outside_bound         <= 0.25      V       0.161            0.1176           0.2216  met      core extracted
-cm_hold_mismatch              <= 100       mV      12.08 to 91.74   5.387 to 59.35           met      core extracted
-model_edge_agreement          <= 3         %       0.0372           0.0208           0.0863  met      model vs. core extracted
-sequencer_bench               <= 0                 0                                         met      RTL and cells in Icarus
-sequencer_reset               <= 0                 0                                         met      RTL in Icarus
-sequencer_route               <= 0                 0                                         met      OpenROAD flow
-sequencer_setup_slack         >= 0         ns      76.92                                     met      OpenROAD flow
-sequencer_hold_slack          >= 0         ns      0.1648                                    met      OpenROAD flow
-wakeup_time_count_26          <= 6         us      4.836            5.278            4.517   met      core extracted
-opamp_current_startup         <= 1.5       us      0.5621           0.7727           0.4497  met      core extracted
-opamp_a2_phase_margin         >= 55        deg     58.9             57.91            61.23   met      core extracted
-opamp_a3_phase_margin         >= 55        deg     81.35            62.13            69.9    met      core extracted
-opamp_a3_phase_margin_hold    >= 55        deg     58.6             58.14            60.63   met      core extracted
-gmc_over_goc                  >= 3                 26.27            48.93            16.56   met      core extracted
-bias_loop_low_supply          >= 45        deg     78.01            87.47            62.65   met      core extracted
-cm_stability_margin_mismatch  >= 1.5               7.955 to 15.13   2.391 to 10.14           met      core extracted
-cm_decay_reference            0.9 to 1.1           1                0.9999                   met      core extracted
-cm_mismatch_a1                -100 to 100  mV      -66.61 to 70.85  -57.48 to 50.55          met      core extracted
-cm_mismatch_a2                -100 to 100  mV      -92.33 to 95.98  -68.91 to 60.01          met      core extracted
-cm_mismatch_a3                -100 to 100  mV      -91.67 to 95.04  -73.47 to 64.97          met      core extracted
-============================  ===========  ======  ===============  ===============  ======  =======  ========================
+==============================  =============  ======  ===============  ===============  ======  =======  =========================
+Row                             Limit          Unit    tt               slow             fast    Status   Source
+==============================  =============  ======  ===============  ===============  ======  =======  =========================
+passband_edge                   0.7 to 1.35    MHz     0.9695           0.7989           1.179   met      cells extracted
+passband_ripple                 <= 0.9         dB      0.5847           0.5605           0.6108  met      cells extracted
+thd                             <= -50         dB      -86.04           -68.52           -83.36  met      cells extracted
+cm_stability_margin             >= 1.5                 11.44            5.162            18.6    met      cells extracted
+wakeup_time                     <= 6           us      3.909            4.35             3.589   met      cells extracted
+supply_current                  <= 3.5         mA      2.173                                     met      cells extracted
+powerdown_current               <= 2           uA      0.0738                                    met      cells extracted
+output_noise                    <= 250         uV rms  139.8            133.3            142.1   stretch  cells extracted
+powerdown_current_fast          <= 10          uA                                        2.461   stretch  cells extracted
+passband_gain                   -1 to 0.5      dB      -0.5919                                   met      cells extracted
+stopband_attenuation            >= 30          dB      39.06            44.28            33.73   met      cells extracted
+opamp_phase_margin              >= 55          deg     59.69            58.46            61.44   met      cells extracted
+bias_loop_phase_margin          >= 45          deg     71.1             87.47            56.16   met      cells extracted
+bias_startup                    <= 1.5         us      0.9562           1.322            0.89    met      cells extracted
+cm_hold_inside_bound            <= 100         mV      5.957            10.65            1.447   met      cells extracted
+cm_rail_outside_bound           <= 0.25        V       0.161            0.1176           0.2216  met      cells extracted
+cm_hold_mismatch                <= 100         mV      6.186 to 49.39   2.583 to 37.26           met      cells extracted
+model_edge_agreement            <= 3           %       0.487            0.369            0.523   met      model vs. cells extracted
+sequencer_bench                 <= 0                   0                                         met      RTL and cells in Icarus
+sequencer_reset                 <= 0                   0                                         met      RTL in Icarus
+sequencer_route                 <= 0                   0                                         met      OpenROAD flow
+sequencer_setup_slack           >= 0           ns      76.92                                     met      OpenROAD flow
+sequencer_hold_slack            >= 0           ns      0.1648                                    met      OpenROAD flow
+wakeup_time_bw1                 <= 6           us      5.802            6.623            5.14    missed   cells extracted
+wakeup_time_count_26_bw1        <= 6           us      6.803            7.629            6.14    missed   cells extracted
+thd_bw1                         <= -50         dB      -88.37           -73.89           -82.74  met      cells extracted
+powerdown_current_bw1           <= 2           uA      0.08061                                   met      cells extracted
+powerdown_current_fast_bw1      <= 10          uA                                        2.462   stretch  cells extracted
+bw_change_recovery              <= 6           us      2.91             3.533            2.391   met      cells extracted
+bw_change_cm_rail               >= 0.25        V       0.6958           0.6742           0.7464  met      cells extracted
+wakeup_time_count_26            <= 6           us      4.91             5.352            4.589   met      cells extracted
+opamp_current_startup           <= 1.5         us      0.5614           0.776            0.4501  met      cells extracted
+opamp_a2_phase_margin           >= 55          deg     59.97            59.65            61.86   met      cells extracted
+opamp_a3_phase_margin           >= 55          deg     80.65            63.77            70.15   met      cells extracted
+opamp_a3_phase_margin_hold      >= 55          deg     59.68            59.89            61.34   met      cells extracted
+gmc_over_goc                    >= 3                   26.27            48.93            16.56   met      cells extracted
+bias_loop_low_supply            >= 45          deg     78.01            87.47            62.65   met      cells extracted
+cm_stability_margin_mismatch    >= 1.5                 8.277 to 12.49   3.257 to 8.753           met      cells extracted
+cm_decay_reference              0.9 to 1.1             1.011            1.013                    met      cells extracted
+cm_mismatch_a1                  -100 to 100    mV      -57.39 to 52.14  -53.52 to 37.57          met      cells extracted
+cm_mismatch_a2                  -100 to 100    mV      -73.52 to 69.03  -57.14 to 42             met      cells extracted
+cm_mismatch_a3                  -100 to 100    mV      -68.18 to 65.32  -56.23 to 43.16          met      cells extracted
+passband_edge_bw1               0.35 to 0.675  MHz     0.4869           0.4016           0.5907  met      cells extracted
+passband_ripple_bw1             <= 0.9         dB      0.5815           0.5756           0.5739  met      cells extracted
+stopband_attenuation_bw1        >= 30          dB      57.2             62.37            51.94   met      cells extracted
+stopband_2mhz_bw1               >= 30          dB      39.03            44.25            33.64   met      cells extracted
+passband_gain_bw1               -1 to 0.5      dB      -0.8203                                   met      cells extracted
+bias_startup_bw1                <= 1.5         us      0.9575           1.322            0.8913  met      cells extracted
+opamp_phase_margin_bw1          >= 55          deg     60.99            58.79            63.43   met      cells extracted
+opamp_a2_phase_margin_bw1       >= 55          deg     61.8             59.6             64.17   met      cells extracted
+opamp_a3_phase_margin_bw1       >= 55          deg     83.18            63.19            71.74   met      cells extracted
+opamp_a3_phase_margin_hold_bw1  >= 55          deg     61.54            59.66            63.63   met      cells extracted
+supply_current_bw1              <= 3.5         mA      2.173                                     met      cells extracted
+output_noise_bw1                <= 250         uV rms  125.7            107.2            148.5   stretch  cells extracted
+model_edge_agreement_bw1        <= 3           %       0.0756           0.0365           0.0778  met      model vs. cells extracted
+==============================  =============  ======  ===============  ===============  ======  =======  =========================
 
 .. end generated specification table
 
 4.2 Open rows
 -------------
 
-One item is not met, and it stands in signoff/pending with its figure. The
-power-up case of the sequencer passes on the synthesised sky130_fd_sc_hd
-cells and misses on the RTL in Icarus, whose flip-flops see no PD edge when
-PD is high from time zero (section 11).
+Three items are not met, and each stands in signoff/pending with its
+figure. With BW high the wake-up misses 6 us at slow at COUNT 16
+(6.62 us) and at every corner at COUNT 26 (6.14 to 7.63 us). READY rises
+1.80 us after PD at COUNT 16 and 2.80 us at COUNT 26, and the filter's own
+1 % settling at a 0.40 to 0.59 MHz edge takes 3.3 to 4.8 us after it. An
+edge placed high enough to settle in time would leave the mode's window at
+the top of the corner cube, so on this design the rows are out of reach
+(``doc/attempts.rst`` section 11). The power-up case of the
+sequencer passes on the synthesised sky130_fd_sc_hd cells and misses on
+the RTL in Icarus, whose flip-flops see no PD edge when PD is high from
+time zero (section 11).
 
 4.3 Corner cube
 ---------------
 
 The short benches also run in CI at all 16 corners of the cube of ss and
 ff, 1.62 and 1.98 V, -40 and 125 C and low and high passives
-(``signoff/nunrc_crossings.toml``), with the core extracted. Their rows
-carry the specification's limits. The extremes from the run of section 4
-are listed below.
+(``signoff/nunrc_crossings.toml``), with every drawn cell extracted, and
+ac runs there in both modes. Their rows carry the specification's limits.
+The extremes from the corner-cube configuration of the CI run of section
+4.1 are listed below.
 
-=====================================  ==========  ===================  =======
-Figure                                 Extreme     Corner               Limit
-=====================================  ==========  ===================  =======
-0.5 dB passband edge (MHz)             0.703       ff, 1.62 V, 125 C,   >= 0.7
-                                                   high passives
-0.5 dB passband edge (MHz)             1.346       ss, 1.98 V, -40 C,   <= 1.35
-                                                   low passives
-passband ripple (dB)                   0.595       ss, 1.98 V, 125 C,   <= 0.9
-                                                   low passives
-attenuation at 4 MHz (dB)              30.2        ss, 1.98 V, -40 C,   >= 30
-                                                   low passives
-A1 phase margin (deg)                  55.5        ss, 1.98 V, -40 C,   >= 55
-                                                   low passives
-A2 phase margin (deg)                  55.9        ss, 1.98 V, -40 C,   >= 55
-                                                   low passives
-A3 phase margin, switch closed (deg)   61.6        ss, 1.62 V, -40 C,   >= 55
-                                                   low passives
-A3 phase margin, switch open (deg)     55.6        ss, 1.98 V, -40 C,   >= 55
-                                                   low passives
-bias loop phase margin (deg)           56.2        ff, 1.98 V, 125 C,   >= 45
-                                                   low passives
-=====================================  ==========  ===================  =======
+====================================  ==========  ===================  ========
+Figure                                Extreme     Corner               Limit
+====================================  ==========  ===================  ========
+0.5 dB passband edge (MHz)            0.702       ff, 1.62 V, 125 C,   >= 0.7
+                                                  high passives
+0.5 dB passband edge (MHz)            1.343       ss, 1.98 V, -40 C,   <= 1.35
+                                                  low passives
+passband ripple (dB)                  0.638       ss, 1.62 V, 125 C,   <= 0.9
+                                                  low passives
+attenuation at 4 MHz (dB)             30.3        ss, 1.98 V, -40 C,   >= 30
+                                                  low passives
+A1 phase margin (deg)                 57.0        ss, 1.98 V, -40 C,   >= 55
+                                                  low passives
+A2 phase margin (deg)                 57.2        ss, 1.98 V, -40 C,   >= 55
+                                                  low passives
+A3 phase margin, switch closed (deg)  63.5        ss, 1.62 V, -40 C,   >= 55
+                                                  low passives
+A3 phase margin, switch open (deg)    56.9        ss, 1.98 V, -40 C,   >= 55
+                                                  low passives
+bias loop phase margin (deg)          56.2        ff, 1.98 V, 125 C,   >= 45
+                                                  low passives
+edge with BW high (MHz)               0.353       ff, 1.62 V, 125 C,   >= 0.35
+                                                  high passives
+edge with BW high (MHz)               0.673       ss, 1.98 V, -40 C,   <= 0.675
+                                                  low passives
+ripple with BW high (dB)              0.591       ss, 1.98 V, -40 C,   <= 0.9
+                                                  high passives
+attenuation at 2 MHz, BW high (dB)    30.3        ss, 1.98 V, -40 C,   >= 30
+                                                  low passives
+attenuation at 4 MHz, BW high (dB)    48.8        ss, 1.98 V, -40 C,   >= 30
+                                                  low passives
+====================================  ==========  ===================  ========
 
-The edge keeps 0.4 % at the low end and 0.3 % at the high end of its
-window, and the op-amp loops keep 0.5 to 0.9 degrees at the ss, 1.98 V,
--40 C corner with low passives.
+The edge keeps 0.3 % at the low end and 0.5 % at the high end of its
+window with BW low, and 0.8 % and 0.25 % with BW high, where the 2 MHz
+attenuation keeps 0.3 dB at the same corner. The op-amp loops keep 1.9 to
+2.2 degrees at the ss, 1.98 V, -40 C corner with low passives.
 
 5. Power-down and wake-up
 =========================
@@ -239,20 +278,24 @@ is shown below.
     OUTP-OUTN  0 V (shorted) ..................      ...  \__ settles to 1 %
                         |<- 2 sync + COUNT cycles ->|<- filter settling ->|
 
-The timing figures at COUNT 16 and 10 MHz are listed below.
+The timing figures at 10 MHz are listed below, at COUNT 16 and BW low
+unless a line says otherwise.
 
 =====================================  ====  ====  ====  =====
 Event after PD falls                   tt    slow  fast  Limit
 =====================================  ====  ====  ====  =====
-VDDA current within 5 % of final (us)  0.56  0.77  0.45  1.5
-replica output within 10 mV (us)       0.95  1.33  0.89  1.5
+VDDA current within 5 % of final (us)  0.56  0.78  0.45  1.5
+replica output within 10 mV (us)       0.96  1.32  0.89  1.5
 READY rises (us)                       1.80  1.80  1.80
-output within 1 % and 20 mV (us)       3.84  4.28  3.52  6
-the same at COUNT 26 (us)              4.84  5.28  4.52  6
+output within 1 % and 20 mV (us)       3.91  4.35  3.59  6
+the same at COUNT 26 (us)              4.91  5.35  4.59  6
+the same with BW high (us)             5.80  6.62  5.14  6
+the same with BW high, COUNT 26 (us)   6.80  7.63  6.14  6
 =====================================  ====  ====  ====  =====
 
 The figures are from the wake bench of the run of section 4, with the
-sequencer's RTL co-simulated in ngspice by d_cosim and the core extracted.
+sequencer's RTL co-simulated in ngspice by d_cosim and every drawn cell
+extracted.
 In the bench PD falls on a rising CLK edge, so READY rises 18 clock
 periods later, two for the synchroniser and 16 for COUNT. A fall between
 edges shortens this by the phase of the fall.
@@ -273,14 +316,15 @@ READY is high.
 =====================
 
 The response below is from the ac bench of the same run, at the three
-corners, from the source EMF to the differential output with the ADC load.
-The dotted lines mark the 0.7 to 1.35 MHz window of the 0.5 dB edge.
+corners and in both modes, from the source EMF to the differential output
+with the ADC load. The dotted lines mark the 0.7 to 1.35 MHz window of the
+0.5 dB edge with BW low and the 0.35 to 0.675 MHz window with BW high.
 
 The 0.5 dB passband edge is the highest frequency at which the gain is
 0.5 dB below its value at 10 kHz, and the ripple is the peak-to-peak gain
 variation from 10 kHz up to that edge. The passband peak stands about
 0.1 dB above the 10 kHz gain, so an edge taken 0.5 dB below the peak is
-0.3 to 1.2 % lower. The ac bench prints that edge as edge_peak_mhz beside the
+0.7 to 1.3 % lower in either mode. The ac bench prints that edge as edge_peak_mhz beside the
 row's figure.
 
 .. image:: frequency_response.png
@@ -294,26 +338,30 @@ DC gain, unity-gain frequency, second pole, output resistance and a
 common-mode path with Gmc and Goc. Its parameters come from block
 simulations of the extracted op-amp and bias block and from single kit
 resistors and capacitors at each corner. The model bench runs those block
-simulations, the transistor filter's AC and the model's AC at each corner.
-Its figures from the run of section 4 are listed below.
+simulations, the transistor filter's AC and the model's AC at each corner
+and in both modes. Its figures from the run of section 4 are listed below.
 
-=====================================  =======  =======  =======  =============
-Figure                                 tt       slow     fast     Source
-=====================================  =======  =======  =======  =============
-op-amp DC gain (dB)                    60.36    62.65    55.97    core extracted
-op-amp unity-gain frequency (MHz)      4057     4384     3460     core extracted
-op-amp second pole (MHz)               161.5    167.6    154.0    core extracted
-Gmc (uA/V)                             -9.09    -17.47   -6.57    core extracted
-Goc (uA/V)                             0.346    0.358    0.397    core extracted
-RU (kOhm)                              35.01    38.12    32.17    kit resistor
-0.5 dB edge, transistors (MHz)         0.9711   0.8001   1.1814   core extracted
-0.5 dB edge, model (MHz)               0.9715   0.7999   1.1825   model
-edge error (%), limit 3                0.037    0.021    0.086    model
-ripple (dB)                            0.545    0.525    0.562    model
-attenuation at 4 MHz (dB)              38.89    44.15    33.51    model
-largest stable R, model (kOhm)         400.7    197.3    597.1    model
-largest stable R, criterion (kOhm)     400.7    197.2    598.4    criterion code
-=====================================  =======  =======  =======  =============
+==================================  ======  ======  ======  ===============
+Figure                              tt      slow    fast    Source
+==================================  ======  ======  ======  ===============
+op-amp DC gain (dB)                 60.36   62.65   55.97   cells extracted
+op-amp unity-gain frequency (MHz)   4057    4384    3460    cells extracted
+op-amp second pole (MHz)            161.5   167.6   154.0   cells extracted
+Gmc (uA/V)                          -9.09   -17.47  -6.57   cells extracted
+Goc (uA/V)                          0.346   0.358   0.397   cells extracted
+RU (kOhm)                           35.01   38.12   32.17   kit resistor
+bandwidth gate, BW high (Ohm)       30.4    100.1   21.5    cells extracted
+0.5 dB edge, transistors (MHz)      0.9695  0.7989  1.1793  cells extracted
+0.5 dB edge, model (MHz)            0.9742  0.8019  1.1855  model
+edge error (%), limit 3             0.487   0.369   0.523   model
+the same with BW high (MHz)         0.4869  0.4016  0.5908  cells extracted
+model with BW high (MHz)            0.4872  0.4018  0.5912  model
+edge error with BW high (%)         0.076   0.037   0.078   model
+ripple (dB)                         0.546   0.527   0.563   model
+attenuation at 4 MHz (dB)           38.82   44.08   33.44   model
+largest stable R, model (kOhm)      400.7   197.3   597.1   model
+largest stable R, criterion (kOhm)  400.7   197.2   598.4   criterion code
+==================================  ======  ======  ======  ===============
 
 The unity-gain frequency is that of the op-amp's transconductance into
 its own output capacitance, which the filter's resistive load does not
@@ -322,7 +370,10 @@ rate, and the criterion code's from the poles of its nodal network. The
 boundary pole crosses at s = 0, where only Gmc, Goc and the resistors
 count. The two agree within 0.22 %, because the criterion code takes RIN
 with the source as exactly RU, while the model has them 0.24 % apart, which
-moves the bound a little with A3's common-mode path.
+moves the bound a little with A3's common-mode path. The model leaves out
+the switch cells' own capacitance on the virtual grounds. With BW low its
+edge stands 0.4 to 0.5 % above the transistors', against 0.02 to 0.09 %
+before the bandwidth switches were added (the CI run of commit 6e259f5).
 
 6.2 Stopband and distortion (model)
 -----------------------------------
@@ -362,6 +413,56 @@ fast    -98.0     -85.7     -78.3     -72.8     -68.3     -83.9
 ======  ========  ========  ========  ========  ========  ====================
 
 All THD figures are in dB.
+
+6.3 Second bandwidth
+--------------------
+
+BW high joins an added capacitor beside each of C1, CA and CB on both
+sides, through a series transmission gate on the virtual-ground side, and
+halves the edge. The resistors do not change, so Gmc, Goc, the criterion
+margin and the common mode under mismatch are those of BW low. The added
+capacitors lift the pair's Q by 2 %, which the op-amps' excess phase does at
+1 MHz but only half as much at 0.5 MHz, so the two responses have the same
+shape. Every row of the specification holds with BW high under its own
+limit, and only the edge window is halved, to 0.35 to 0.675 MHz. These rows
+end in _bw1 in the table of section 4.1, and the attenuation at 2 MHz, four
+times the edge, has a row of its own.
+
+BW must be static while PD is low, like COUNT. It is set while PD is high,
+and the wake-up then runs in the selected mode. While BW is low a second
+gate holds each added capacitor discharged, and INT_SHORT leaves every
+added capacitor discharged at the release in both modes. The two wake-up
+rows with BW high are open (section 4.2).
+
+The edge of each mode at each corner is listed below, with the range over
+the 16 corners of the corner cube.
+
+=====================================  =======  =======  =======  ===============
+Figure                                 tt       slow     fast     cube
+=====================================  =======  =======  =======  ===============
+0.5 dB edge, BW low (MHz)              0.970    0.799    1.179    0.702 to 1.343
+0.5 dB edge, BW high (MHz)             0.487    0.402    0.591    0.353 to 0.673
+ripple, BW high (dB)                   0.58     0.58     0.57     0.56 to 0.59
+attenuation at 2 MHz, BW high (dB)     39.0     44.2     33.6     30.3 to 47.4
+=====================================  =======  =======  =======  ===============
+
+A change of BW while the filter runs is a misuse. The output then recovers
+as listed below, for a +0.4 V differential DC input with BW raised 7.9 us
+after the release and lowered 10 us later (bw_change bench). Raising BW
+joins discharged capacitors to the virtual grounds, so the output dips and
+settles with the 0.5 MHz response. Lowering it leaves the base capacitors
+holding the right charge, so only the gates' charge disturbs the output.
+
+=====================================  =======  =======  =======  =====
+Figure                                 tt       slow     fast     Limit
+=====================================  =======  =======  =======  =====
+recovery after BW rises (us)           2.91     3.53     2.39     6
+recovery after BW falls (us)           0.24     0.08     0.29     6
+common mode to a rail, least (V)       0.696    0.674    0.746    0.25
+=====================================  =======  =======  =======  =====
+
+All figures of this section are from the CI run of section 4.1, the cube
+range from its corner-cube configuration, with every drawn cell extracted.
 
 7. Common-mode stability
 ========================
@@ -412,8 +513,9 @@ cm_rail_outside_bound).
 
 The criterion, thd and wake benches were run once outside CI at the
 crossings that the supply, temperature and passive ranges allow, with the
-core extracted (``make crossings``, on the circuits of commit a78336f,
-which are the circuits of this datasheet). The shorter benches run at the
+core extracted (``make crossings``, on the circuits of commit a78336f).
+That run came before the second bandwidth and the drawn switch cells, with
+BW low only, and it was not repeated on the present circuits. The shorter benches run at the
 whole cube in CI (section 4.3). The crossings are listed below.
 
 ====================  =======  ======  ======  ===========
@@ -458,10 +560,14 @@ decay of its common mode after a small current step at A3's outputs. All
 are in the table of section 4.
 
 In the run of section 4 the largest error of the first 16 samples is
-91.7 mV at tt and 59.4 mV at slow against the limit of 100 mV. At three
-sigma over 32 samples, A2 and A3 reach -92.3 to 96.0 mV and -91.7 to
-95.0 mV at tt and -68.9 to 60.0 mV and -73.5 to 65.0 mV at slow. The
-lowest margin estimate of a sample is 2.39 at slow and 7.96 at tt.
+49.4 mV at tt and 37.3 mV at slow against the limit of 100 mV. At three
+sigma over 32 samples, A2 and A3 reach -73.5 to 69.0 mV and -68.2 to
+65.3 mV at tt and -57.1 to 42.0 mV and -56.2 to 43.2 mV at slow. The
+lowest margin estimate of a sample is 3.26 at slow and 8.28 at tt. The
+bandwidth switches added devices to the netlist, so the fixed seeds now
+draw different samples than in earlier runs, in which the worst of 16
+samples reached 91.7 mV at tt (the CI run of commit 6e259f5). The mode
+does not change these rows, because the resistors stay.
 
 The spread at tt is set mostly by the replica's folding sources and tail,
 whose imbalance shifts the folding current of every op-amp, and at slow by
@@ -474,9 +580,10 @@ outside CI, is in the project's attempt log.
 10. Noise
 =========
 
-The integrated differential output noise from 1 kHz to 1 MHz is 139.4 uV
-rms at tt, 133.1 uV rms at slow and 141.5 uV rms at fast, from the run of
-section 4, against the stretch limit of 250 uV rms. The figures are
+The integrated differential output noise from 1 kHz to 1 MHz is 139.8 uV
+rms at tt, 133.3 uV rms at slow and 142.1 uV rms at fast with BW low, and
+125.7, 107.2 and 148.5 uV rms with BW high, from the run of section 4,
+against the stretch limit of 250 uV rms. The figures are
 estimates from ngspice's .noise at the operating point with READY high,
 because ngspice has no periodic noise analysis. The sequencer's clock is
 gated off once READY is high, so no clock runs while the filter is in use.
@@ -585,6 +692,14 @@ the window for any clock: COUNT + 2 clock periods must lie between 1.5 us
 slowest corner within the 6 us wake-up limit). COUNT is not clamped. A
 value of 1 to 31 gives that many cycles, and 0 gives 32. COUNT must not
 change while PD is low.
+
+BW is set like COUNT, while PD is high, and must not change while PD is
+low. A change while the filter runs is a misuse, from which the output
+recovers within the times of section 6.3. With BW high the wake-up misses
+6 us (section 4.2), so a system that needs the 0.5 MHz edge must allow at
+least the times of section 5, 6.62 us at COUNT 16 and 7.63 us at COUNT 26
+at slow. The wake bench was not run at the corners of the cube, where the
+edge with BW high goes down to 0.353 MHz and the settling is longer.
 
 The source's common mode must be VDDA/2. The op-amps carry no common-mode
 feedback, so an input common-mode offset reaches the output common mode of

@@ -219,33 +219,37 @@ to the same level through bench_edge, so both edges of a run belong to one
 mode. The largest stable R is searched in the mode too, with the stability
 record lengthened by the ratio of the mode's capacitors to the base ones.
 
-The table below gives the figures of ``signoff sim signoff/nunrc.toml model
---corner tt --out build/work_model/tt0`` and the same command at slow and
-fast (folders ``slow0`` and ``fast0``), each of which runs the bench in both
-modes. They were made on the working tree over commit 96e0e38, before the
-second bandwidth was committed. The run at ``--at bw=1`` (folder ``tt1``)
-repeated the tt figures of bw = 1.
+The table below gives the model bench's figures in the CI run of commit
+1fbffa2, which runs the bench at tt, slow and fast in both modes, with both
+switch cells drawn and extracted. The gate's resistance rbw is measured on
+the extracted nunrc_bw_switch.
 
-=============================  =======  =======  =======  =======  =======  =======
-Figure                         tt       tt       slow     slow     fast     fast
-                               bw = 0   bw = 1   bw = 0   bw = 1   bw = 0   bw = 1
-=============================  =======  =======  =======  =======  =======  =======
-c1x (pF)                       7.086    7.086    7.926    7.926    6.286    6.286
-cax, cbx (pF)                  4.151    4.151    4.647    4.647    3.679    3.679
-rbw (Ohm)                      30.22    30.22    96.87    96.87    21.52    21.52
-transistor_edge_mhz            0.9728   0.48458  0.80104  0.3999   1.1837   0.58804
-edge_mhz                       0.97159  0.48432  0.79994  0.39963  1.1826   0.58768
-edge_error_pct (row, max 3)    0.124    0.0529   0.138    0.0685   0.0963   0.061
-ripple_db                      0.5453   0.5      0.5259   0.5      0.5627   0.5
-rmax_kohm                      400.7    400.7    197.3    197.3    597.1    597.4
-criterion_rmax_kohm            400.7    400.7    197.2    197.2    598.4    598.4
-=============================  =======  =======  =======  =======  =======  =======
+===========================  =======  =======  =======  =======  ======  =======
+Figure                       tt       tt       slow     slow     fast    fast
+                             bw = 0   bw = 1   bw = 0   bw = 1   bw = 0  bw = 1
+===========================  =======  =======  =======  =======  ======  =======
+c1x (pF)                     7.300    7.300    8.165    8.165    6.476   6.476
+cax (pF)                     4.445    4.445    4.976    4.976    3.940   3.940
+cbx (pF)                     4.110    4.110    4.602    4.602    3.643   3.643
+rbw (Ohm)                    30.44    30.44    100.1    100.1    21.49   21.49
+transistor_edge_mhz          0.96951  0.48686  0.79894  0.40162  1.1793  0.59075
+edge_mhz                     0.97424  0.48723  0.80189  0.40177  1.1855  0.59121
+edge_error_pct (row, max 3)  0.487    0.0756   0.369    0.0365   0.523   0.0778
+ripple_db                    0.5464   0.5671   0.5274   0.5627   0.5634  0.5555
+rmax_kohm                    400.7    400.8    197.3    197.3    597.1   597.6
+criterion_rmax_kohm          400.7    400.7    197.2    197.2    598.4   598.4
+===========================  =======  =======  =======  =======  ======  =======
 
-At bw = 1 no passband peak rises above the 10 kHz gain in either filter, so
-the ripple reads the edge's own 0.5 dB. The largest stable R does not move
-with the mode, because the boundary pole
-crosses at s = 0, where no capacitor counts. The gate costs little at
-VDDA/2. Model runs on the slow parameters of ``slow0`` at bw = 1 put the
+With BW high the added capacitors lift the pair's Q by 2 %, so a passband
+peak rises above the 10 kHz gain in both filters and the ripple is 0.56 to
+0.57 dB. The largest stable R does not move with the mode, because the
+boundary pole crosses at s = 0, where no capacitor counts. The model
+leaves out the switch cells' capacitance on the virtual grounds, and with
+BW low its edge stands 0.4 to 0.5 % above the transistors', against 0.02
+to 0.09 % before the bandwidth switches were added (the CI run of commit
+6e259f5). Model
+runs on the slow parameters at bw = 1, made before the capacitors took
+their final values (folder ``slow0`` of the earlier model runs), put the
 edge 0.23 % higher with rbw set to zero, and 1.2 % lower with the 540 Ohm
 that ``circuits/nunrc_bw_switch.spice`` gives for the gate at slow with its
 virtual ground at 0.91 V.

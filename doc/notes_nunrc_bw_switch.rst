@@ -58,8 +58,7 @@ the series NMOS in fingers of 10 um (``doc/failure_switch_finger_width.rst``).
 
 The figures below are from the bw_switch bench (``benches/bw_switch.sp``)
 on the drawn cell, extracted with capacitance only, in the run of
-``signoff run signoff/nunrc_switch.toml`` made on the working tree of the
-change that drew the cell. The on-resistance is taken with VG and CX 10 mV
+``signoff/nunrc_switch.toml`` within the CI run of commit 1fbffa2. The on-resistance is taken with VG and CX 10 mV
 apart around VDDA/2 + 0.1 V and around VDDA/2. The capacitance at VG is
 taken at 10 MHz, with CX and OUT held (pin) and with CX and OUT following VG
 (to ground alone).

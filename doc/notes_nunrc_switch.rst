@@ -140,7 +140,7 @@ narrow fingers, which matters where the gate has only 0.81 V of drive
 
 The figures below come from ``signoff run signoff/nunrc_switch.toml``
 (DRC in the KLayout and Magic decks, LVS, area, and the two rows on the
-capacitance-only extraction) of the drawing described here.
+capacitance-only extraction) within the CI run of commit 1fbffa2.
 
 =======================  ===============  ================
 Figure                   nunrc_switch     nunrc_bw_switch

@@ -22,7 +22,7 @@ DPI        = 100
 # run-folder suffix, name, line style and 0.5 dB edge window in MHz
 MODES = (
     ("",         "1 MHz",   "-",  (0.7, 1.35)),
-    ("_bw_1.0",  "0.5 MHz", "--", (0.35, 0.675)),
+    ("_bw_1",    "0.5 MHz", "--", (0.35, 0.675)),
 )
 
 
@@ -58,9 +58,9 @@ def frequency_response(spec_dir, output, label):
     passband.set_ylim(-3, 1)
     passband.set_xlabel("frequency (MHz)")
     passband.grid(True, alpha=0.3)
-    passband.set_title("passband, edge windows dotted", fontsize=8)
+    passband.set_title("BW high dashed, edge windows dotted", fontsize=8)
 
-    figure.suptitle(f"Frequency response, BW low (solid) and high (dashed), {label}", fontsize=9)
+    figure.suptitle(f"Frequency response, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

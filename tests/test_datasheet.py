@@ -124,7 +124,7 @@ def write_ac_runs(folder, corners, modes):
 
 
 @pytest.mark.parametrize("corners, modes", [
-    (("tt", "slow"), (("", 1e6), ("_bw_1.0", 0.5e6))),
+    (("tt", "slow"), (("", 1e6), ("_bw_1", 0.5e6))),
     (("tt", "slow", "fast"), (("", 1e6),)),
 ])
 def test_plots_need_every_corner_and_mode(tmp_path, corners, modes):
@@ -134,6 +134,6 @@ def test_plots_need_every_corner_and_mode(tmp_path, corners, modes):
 
 
 def test_frequency_response_of_both_modes(tmp_path):
-    write_ac_runs(tmp_path, ("tt", "slow", "fast"), (("", 1e6), ("_bw_1.0", 0.5e6)))
+    write_ac_runs(tmp_path, ("tt", "slow", "fast"), (("", 1e6), ("_bw_1", 0.5e6)))
     datasheet_plots.frequency_response(tmp_path, tmp_path / "response.png", "run")
     assert (tmp_path / "response.png").stat().st_size > 0
