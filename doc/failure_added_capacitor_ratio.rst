@@ -46,8 +46,7 @@ as the 1 MHz mode's. All three are then scaled together to centre the edge:
 C1X = 1.016 C1 (7.26 pF), CAX = 1.057 CA (4.42 pF) and CBX = 0.977 CB
 (4.08 pF). The base capacitors were cut by 0.25 % at the same time to
 recentre the 1 MHz edge, which the drawn switches had moved down by 0.3 %.
-Over the six corners at the ends of the cube's spread the edge then runs
-from 0.353 to 0.673 MHz with 0.56 to 0.59 dB of ripple and at least
-30.29 dB at 2 MHz, and from 0.702 to 1.343 MHz with BW low (``signoff sim
-signoff/nunrc_crossings.toml ac`` at those six corners on the working tree
-of this change, every cell drawn and extracted).
+Over the 16 corners of the cube the edge then runs from 0.353 to
+0.673 MHz with 0.56 to 0.59 dB of ripple and at least 30.28 dB at 2 MHz,
+and from 0.702 to 1.343 MHz with BW low (the corner-cube configuration in
+the CI run of commit 1fbffa2, every drawn cell extracted).
