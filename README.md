@@ -22,7 +22,7 @@ A lossy integrator (A1) sets the real pole, and a fully differential Tow-Thomas 
 
 ## 1. Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the second bandwidth, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 1fbffa2 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 23 min 14 s on 8 cores). In every bench the op-amps, the bias block and both switch cells are extracted from their drawn layout (capacitance only), while the filter's passives and wiring and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("cells extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low). Each row is judged with BW low (1 MHz) and with BW high (0.5 MHz), where only the edge window is halved.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the specification and of the project's own rows with its corner, its source run and whether it comes from the model, the schematic or the extracted layout, together with the pins, the power-down timing, the second bandwidth, the crossings, mismatch, noise and area. The summary below is from the CI run of commit 1fbffa2 on 2026-12-24 (`.ci/run` in a clean clone with the locked limits beside it, 23 min 14 s on 8 cores). The same CI on commit 4970c18, which changes only documents, a figure in the text of `signoff/pending`, the datasheet plot script and its test, passed in 23 min 37 s with every figure equal. In every bench the op-amps, the bias block and both switch cells are extracted from their drawn layout (capacitance only), while the filter's passives and wiring and the sequencer's kit cells are simulated from their netlists with junction areas and estimated wire loads ("cells extracted"). Worst is the worst value over tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, passives high) and fast (ff, 1.98 V, 125 C, passives low). Each row is judged with BW low (1 MHz) and with BW high (0.5 MHz), where only the edge window is halved.
 
 | Row | Limit | Worst, BW low | Worst, BW high | Source |
 |---|---|---|---|---|
