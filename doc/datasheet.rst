@@ -608,12 +608,8 @@ estimates from ngspice's .noise at the operating point with READY high,
 because ngspice has no periodic noise analysis. The sequencer's clock is
 gated off once READY is high, so no clock runs while the filter is in use.
 
-ngspice turns the kit's voltage-dependent res_high_po into a noiseless
-behavioural resistor, so the noise bench adds each filter resistor's
-thermal noise with a plain resistor of its corner value in parallel,
-cancelled in conductance by a noiseless negative one. The resistors of the
-bias block are left silent. They act on the bias lines, which move both
-outputs of an op-amp together.
+The kit's resistors, those of the bias block included, make their thermal
+noise in .noise.
 
 11. Wake sequencer
 ==================

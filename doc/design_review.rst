@@ -508,3 +508,23 @@ covers it now.
      - The bias block stands unrotated as a fourth column.
      - the drawn macro, 736 x 640 um (0.471 mm2) in
        ``signoff/nunrc_filter.toml``.
+
+9. Later findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The noise bench added a parallel and negative resistor pair to each
+       filter resistor, whose kit model already makes thermal noise, so
+       that noise counted twice.
+     - minor
+     - Pairs removed.
+     - noise bench at tt, slow and fast, both modes.
