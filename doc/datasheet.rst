@@ -112,7 +112,10 @@ VDDA                   1.62 to 1.98 V
 Temperature            -40 to 125 C                junction
 Input common mode      VDDA/2
 Source resistance      1 kOhm per side             part of the first resistor
-Load                   2 pF per side               ADC sampling capacitor
+Load                   2 pF per side behind a      ADC sampling capacitor
+                       closed CMOS switch (NMOS
+                       10 um, PMOS 20 um, L 0.15
+                       um, gates at the rails)
 IBIAS                  10 uA                       from the bench supply
 CLK                    10 MHz                      see section 13 for others
 COUNT                  13 to 26 at 10 MHz          see section 13
@@ -141,6 +144,9 @@ Verilog-A model with the extracted macro.
 .. begin generated specification table
 
 The table was written by nunrc/datasheet_table.py from the CI run of commit 7de0e5f.
+Its rows output_noise and output_noise_bw1 were then replaced by hand with the
+figures of the noise bench run alone on commit 2b24261 on 2026-12-25
+(``signoff sim signoff/nunrc.toml noise --corner tt,slow,fast``, macro extracted).
 
 ==============================  =============  ======  ===============  ===============  ======  =======  =========================
 Row                             Limit          Unit    tt               slow             fast    Status   Source
@@ -152,7 +158,7 @@ cm_stability_margin             >= 1.5                 11.44            5.162   
 wakeup_time                     <= 6           us      3.93             4.37             3.611   met      macro extracted
 supply_current                  <= 3.5         mA      2.173                                     met      macro extracted
 powerdown_current               <= 2           uA      0.08185                                   met      macro extracted
-output_noise                    <= 250         uV rms  140.6            133.6            142.9   stretch  macro extracted
+output_noise                    <= 250         uV rms  102.5            97.59            104.2   stretch  macro extracted
 powerdown_current_fast          <= 10          uA                                        2.461   stretch  macro extracted
 passband_gain                   -1 to 0.5      dB      -0.5887                                   met      macro extracted
 stopband_attenuation            >= 30          dB      39.23            44.41            33.95   met      macro extracted
@@ -198,7 +204,7 @@ opamp_a2_phase_margin_bw1       >= 55          deg     62.5             60.79   
 opamp_a3_phase_margin_bw1       >= 55          deg     81.41            64.43            71.67   met      cells extracted
 opamp_a3_phase_margin_hold_bw1  >= 55          deg     62.44            61.12            63.96   met      cells extracted
 supply_current_bw1              <= 3.5         mA      2.173                                     met      macro extracted
-output_noise_bw1                <= 250         uV rms  125.6            107.1            148.4   stretch  macro extracted
+output_noise_bw1                <= 250         uV rms  92.12            78.96            108.5   stretch  macro extracted
 model_edge_agreement_bw1        <= 3           %       0.388            0.249            0.441   met      model vs. macro extracted
 ==============================  =============  ======  ===============  ===============  ======  =======  =========================
 
@@ -416,8 +422,9 @@ The THD of a 200 kHz tone against its differential peak-to-peak amplitude
 is listed below. The model's only nonlinearity is a smooth limit of each
 op-amp's output stage, set from the opamp_swing bench of the same corner,
 so these figures give the output stages' share alone. At slow the
-transistor filter's THD at 0.8 Vpp is 18 dB above the model's, so another
-mechanism (not identified here) sets the distortion at that corner.
+transistor filter's THD at 0.8 Vpp is 18 dB above the model's, because at
+that corner the figure depends on the load's sampling switch, which
+conducts weakly at mid-supply (10.2 kOhm), and it holds for that switch.
 
 ======  ========  ========  ========  ========  ========  ====================
 Corner  0.4 Vpp   0.8 Vpp   1.2 Vpp   1.6 Vpp   2 Vpp     Transistors, 0.8 Vpp
@@ -600,10 +607,12 @@ outside CI, is in the project's attempt log.
 10. Noise
 =========
 
-The integrated differential output noise from 1 kHz to 1 MHz is 140.6 uV
-rms at tt, 133.6 uV rms at slow and 142.9 uV rms at fast with BW low, and
-125.6, 107.1 and 148.4 uV rms with BW high, from the run of section 4,
-against the stretch limit of 250 uV rms. The figures are
+The integrated differential output noise from 1 kHz to 1 MHz is 102.5 uV
+rms at tt, 97.6 uV rms at slow and 104.2 uV rms at fast with BW low, and
+92.1, 79.0 and 108.5 uV rms with BW high, against the stretch limit of
+250 uV rms, from the noise bench run alone on commit 2b24261 on 2026-12-25
+(``signoff sim signoff/nunrc.toml noise --corner tt,slow,fast``, macro
+extracted, 1 kOhm source and the bench's ADC load per side). The figures are
 estimates from ngspice's .noise at the operating point with READY high,
 because ngspice has no periodic noise analysis. The sequencer's clock is
 gated off once READY is high, so no clock runs while the filter is in use.

@@ -36,7 +36,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure of the
 | recovery from a BW change while running | at most 6 us | 4.29 us | | macro extracted |
 | active supply current | at most 3.5 mA | 2.17 mA | 2.17 mA | macro extracted |
 | power-down current | at most 2 uA | 0.082 uA | 0.075 uA | macro extracted |
-| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 142.9 uV rms | 148.4 uV rms | macro extracted |
+| output noise, 1 kHz to 1 MHz (stretch, estimated from .noise) | at most 250 uV rms | 104.2 uV rms | 108.5 uV rms | macro extracted, from the noise bench run alone on commit 2b24261 |
 | op-amp phase margin, A1, A2, A3 | at least 55 deg | 60.3 deg | 60.2 deg | cells extracted |
 | output common mode under mismatch, worst of 16 samples | at most 100 mV | 61.2 mV | the same resistors | macro extracted |
 | model edge against the transistors | at most 3 % | 1.49 % | 0.44 % | model against macro extracted |
